@@ -1,0 +1,12 @@
+* column: one Bectra event column = extractor (ext) + switched-capacitor VGA (vga) + comparator (comp).
+* Hierarchy only; every device lives in the leaf cells. Ports follow doc/interfaces.md.
+* Branch lines b0 bb0 b1 bb1 and the common-source lines vn vp run up the pixel column; the
+* phase controls arrive as complementary vdd-level pairs from the level shifters in bectra.
+.subckt column b0 bb0 b1 bb1 vn vp
++ phw phwb phl phlb wr wrb tseln tselpb tstep tbase
++ az azb ca cab cb cbb cx cxb thp thpb clk clkb g0 g0b g1 g1b
++ vthr vtlo vtrim vmid vbn vbp q qb vdd vss
+Xext b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb tseln tselpb tstep tbase vbn vbp vdd vss ext
+Xvga vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b vthr vtlo vtrim vmid vbn vbp vdd vss vga
+Xcmp outp outn clk clkb q qb vdd vss comp
+.ends column

@@ -1,0 +1,3 @@
+* placeholder
+.subckt pixel pd pdr b bb vn vp rst sp mod seln selpb vrst vdd vss
+.ends
