@@ -13,7 +13,7 @@ all: build
 
 include mk/*.mk
 
-build: rtl
+build: rtl-cosim
 
 demo: build
 	signoff sim $(CONFIG) whole3 --corner tt

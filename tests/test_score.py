@@ -13,7 +13,7 @@ HI, LO = 1.2, 0.0
 def table(reads, mode="T"):
     """One strobe per read.  A read is (rows, {node: (v_at_az_rise, v_at_signal, v_at_ref)},
     masked, ev0, ev1, vo0, vo1).  az rises at 1 us, falls at 2 us (signal read ends), the strobe
-    rises at 3 us; the events follow at 3.1 us.  Nodes not given sit at 1.6 V."""
+    rises at 3 us for one tick; the events follow for the next tick (3.25 to 3.5 us).  Nodes not given sit at 1.6 V."""
     names = ["time", "clk", "az", "masked", "ev0", "ev1", "vo0", "vo1"] + [f"sel{r}" for r in range(4)] \
         + [f"{k}{r}{c}" for k in ("pd", "s") for r in range(4) for c in range(2)]
     rows = []
@@ -22,8 +22,9 @@ def table(reads, mode="T"):
         # times within a slot and which node value holds there (0 az rise, 1 signal, 2 ref)
         for dt, clk, az, ph, ev in [(0.0, LO, LO, 0, 0), (0.999e-6, LO, LO, 0, 0), (1.001e-6, LO, HI, 0, 0),
                                     (1.5e-6, LO, HI, 1, 0), (1.999e-6, LO, HI, 1, 0), (2.001e-6, LO, LO, 2, 0),
-                                    (2.999e-6, LO, LO, 2, 0), (3.001e-6, HI, LO, 2, 0), (3.2e-6, HI, LO, 2, 1),
-                                    (4.9e-6, LO, LO, 2, 1)]:
+                                    (2.999e-6, LO, LO, 2, 0), (3.001e-6, HI, LO, 2, 0), (3.249e-6, HI, LO, 2, 0),
+                                    (3.251e-6, LO, LO, 2, 1), (3.499e-6, LO, LO, 2, 1),
+                                    (3.501e-6, LO, LO, 2, 0), (4.9e-6, LO, LO, 2, 0)]:
             vals = {"time": base + dt, "clk": clk, "az": az, "masked": HI if masked else LO,
                     "ev0": HI if (ev and ev0) else LO, "ev1": HI if (ev and ev1) else LO,
                     "vo0": vo0, "vo1": vo1}
@@ -104,14 +105,20 @@ def test_guard_band_is_a_scene_error():
 
 
 def test_intensity_uses_reference_max_and_signal_min():
-    # PD 1.0 V at the signal read, reset to 1.6 V at the reference: intensity 0.6 V, vout = 4 x 0.6
+    # PD 1.0 V at the signal read, reset to 1.6 V at the reference: intensity 0.6 V; I mode at
+    # gain 1 with a 160 mV threshold: vout = 0.6 - 0.16
+    params = dict(PARAMS, vth_mv_I=160.0, gain_I=1.0)
     nodes = {"pd20": (1.0, 1.0, 1.6), "s20": (1.6, 1.6, 1.6)}
-    reads = [((2,), nodes, 0, 1, 0, 2.4, 0.0)]
-    errors, rep = score.score(table(reads), PARAMS, [("I", (2,), 0, 1, 0)])
+    reads = [((2,), nodes, 0, 1, 0, 0.44, -0.16)]
+    errors, rep = score.score(table(reads), params, [("I", (2,), 0, 1, 0)])
     assert errors == 0, rep
-    reads = [((2,), nodes, 0, 1, 0, 1.2, 0.0)]  # half the gain: vout is off the intensity
-    errors, _ = score.score(table(reads), PARAMS, [("I", (2,), 0, 1, 0)])
+    reads = [((2,), nodes, 0, 1, 0, 0.22, -0.16)]  # half the gain: vout is off the intensity
+    errors, _ = score.score(table(reads), params, [("I", (2,), 0, 1, 0)])
     assert errors == 1
+    # at the T/C threshold (40 mV) instead of I mode's, the same vout is off too
+    reads = [((2,), nodes, 0, 1, 0, 0.44, -0.16)]
+    errors, _ = score.score(table(reads), dict(PARAMS, gain_I=1.0), [("I", (2,), 0, 1, 0)])
+    assert errors == 2  # both columns' outputs miss by the 120 mV of threshold
 
 
 def test_strobe_count_mismatch_fails():

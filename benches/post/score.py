@@ -21,10 +21,12 @@ falling edge of `az` before the strobe, and, for intensity, at the strobe (refer
 An event is true when the contrast (or intensity) exceeds the input-referred threshold.  A read
 whose truth lies within `guard_mv` of the threshold is a scene error: the bench must not make one.
 The expectation file lists every strobe in order, with the mode, rows, masked flag and the
-intended event of each column; a strobe whose truth differs from the intended event is a scene
+intended event of each column, and the threshold and gain (vth_mv, gain; vth_mv_I, gain_I for
+I mode where they differ); a strobe whose truth differs from the intended event is a scene
 error, a reported event that differs from the truth is a wrong outcome, and in a masked strobe any
-reported event is a wrong outcome.  In I mode the VGA's differential output at the strobe, divided
-by the gain, must also lie within `itol_mv` + `itol_pct` of the intensity.
+reported event is a wrong outcome.  In I mode the VGA's differential output at the strobe holds
+gain * (intensity - threshold); divided by the gain, plus the threshold, it must lie within
+`itol_mv` + `itol_pct` of the intensity.
 
 A missing or garbled file, a missing vector, or a strobe count that differs from the expectation
 raises an error (exit 2): a check that can't run is no pass.
@@ -33,6 +35,7 @@ import math
 import sys
 
 LOGIC_HIGH = 0.6  # logic vectors are 1.2 V levels; half of vddl
+EV_DELAY = 375e-9  # strobe rise to the middle of the readout's one-tick event outputs (4 MHz)
 
 
 class ScoreError(Exception):
@@ -133,9 +136,7 @@ def score(cols, params, strobes, columns=(0, 1)):
     """Return (errors, report lines)."""
     t = need(cols, "time")
     clk, az = need(cols, "clk"), need(cols, "az")
-    vth = params["vth_mv"] * 1e-3
     guard = params["guard_mv"] * 1e-3
-    gain = params["gain"]
     itol = params.get("itol_mv", 30.0) * 1e-3
     itol_pct = params.get("itol_pct", 3.0) / 100.0
     strobe_t = edges(t, clk, rising=True)
@@ -146,12 +147,18 @@ def score(cols, params, strobes, columns=(0, 1)):
     errors = 0
     for n, (ts, exp) in enumerate(zip(strobe_t, strobes)):
         mode, rows, masked_exp, *ev_exp = exp
+        # the threshold and gain of the mode (I mode may run at another gain)
+        vth = params.get(f"vth_mv_{mode}", params["vth_mv"]) * 1e-3
+        gain = params.get(f"gain_{mode}", params["gain"])
         before = [x for x in az_fall if x < ts]
         if not before:
             raise ScoreError(f"strobe {n} at {ts:g}: no signal read before it")
         tsig = before[-1] - 1e-9
         sel = tuple(r for r in range(4) if at(t, need(cols, f"sel{r}"), ts) > LOGIC_HIGH)
-        masked = int(at(t, need(cols, "masked"), ts + 50e-9) > LOGIC_HIGH)
+        # the readout registers ev, ev_masked and ev_valid at the clock edge that ends the
+        # strobe tick and holds them for one tick: read them in the middle of that tick
+        t_ev = ts + EV_DELAY
+        masked = int(at(t, need(cols, "masked"), t_ev) > LOGIC_HIGH)
         line = f"# strobe {n} t:{ts*1e6:.3f}us {mode} rows:{''.join(map(str, sel))}"
         if sel != rows:
             errors += 1
@@ -167,8 +174,7 @@ def score(cols, params, strobes, columns=(0, 1)):
                 truth = max(ins_ref) - min(ins_sig)
             else:
                 truth = max(ins_sig) - min(ins_sig)
-            # the readout latches its event outputs within a tick of the strobe
-            ev = int(at(t, need(cols, f"ev{c}"), ts + 300e-9) > LOGIC_HIGH)
+            ev = int(at(t, need(cols, f"ev{c}"), t_ev) > LOGIC_HIGH)
             want = int(truth > vth)
             line += f" | c{c} truth:{truth*1e3:.1f}mV ev:{ev}"
             if abs(truth - vth) < guard:
@@ -185,8 +191,10 @@ def score(cols, params, strobes, columns=(0, 1)):
                 errors += 1
                 line += " ERROR wrong outcome"
             if mode == "I" and not masked_exp:
-                vout = at(t, need(cols, f"vo{c}"), ts) / gain
-                line += f" vout/gain:{vout*1e3:.1f}mV"
+                # the VGA output holds gain * (intensity - threshold): the threshold charge
+                # is taken off in the transfer
+                vout = at(t, need(cols, f"vo{c}"), ts) / gain + vth
+                line += f" vout/gain+vth:{vout*1e3:.1f}mV"
                 if abs(vout - truth) > itol + itol_pct * abs(truth):
                     errors += 1
                     line += " ERROR vout off the intensity"

@@ -1,0 +1,125 @@
+* pair_bench: the whole column pair in its bench, shared by the whole-pair decks (whole_c,
+* whole3, offset, seq). Bench library, not IP. A deck includes this file after its scene file
+* (benches/gen/SCENE.inc, which defines t_run, the light sources l_<pixel> and the pin sources
+* p_mode1 p_mode0 p_g1 p_g0 as 0/1 waveforms) and sets these parameters first:
+*   thr_code  threshold code (5 = 40 mV input-referred at gain 4)
+*   trim_a trim_b trim_en   column trims and trim enable (static pins)
+*   start_code  first code of the test ramps (benches only)
+*
+* What is real here: the readout logic (rtl/readout.sv in d_cosim) drives bectra's 1.2 V pins
+* through sg13g2 stdcell buffers; every bench pin comes through 1 kOhm into a stdcell buffer with
+* 2 ns edges; vref and vrst come through their source impedances (1 kOhm, 100 Ohm); each pixel
+* has a photodiode (kit junction + photocurrent), the left neighbour's S and MOD on pd<r>0 and a
+* right neighbour with its own photodiode and RST on pdr<r> (F8); each column's lines carry the
+* 124 undrawn rows (benches/lib/rows124.sp). Ideal: the supplies vdd, vddl and the sources
+* behind the 1 kOhm pin resistors, and the photocurrents (the bench's light).
+.include $ROOT/benches/lib/readout_cosim.sp
+.include $ROOT/benches/lib/photodiode.sp
+.include $ROOT/benches/lib/neighbours.sp
+.include $ROOT/benches/lib/rows124.sp
+
+* ---- supplies and references ----------------------------------------------------------
+Vdd   vdd  0 {vdd}
+Vddl  vddl 0 {vddl}
+Vss   vss  0 0
+Vref0 vref0 0 1.20
+Rref  vref0 vref 1k
+Vrst0 vrst0 0 1.60
+Rrst  vrst0 vrst 100
+
+* ---- logic pins: a source through 1 kOhm into a stdcell input buffer ------------------
+.subckt pinbuf y src vddl vss
+R1 src a 1k
+X1 y a vddl vss sg13g2_buf_1
+.ends pinbuf
+* 4 MHz clock, rising edges at n * 250 ns
+Vck  ck_s 0 pulse(0 {vddl} 0 2n 2n 123n 250n)
+Xck  clk ck_s vddl vss pinbuf
+Vrn  rn_s 0 pwl(0 0 0.5u 0 0.502u {vddl})
+Xrn  rst_n rn_s vddl vss pinbuf
+Vrun run_s 0 pwl(0 0 {t_run} 0 {t_run+2n} {vddl})
+Xrun run run_s vddl vss pinbuf
+Bm1  m1_s 0 v={vddl*v(p_mode1)}
+Xm1  mode1 m1_s vddl vss pinbuf
+Bm0  m0_s 0 v={vddl*v(p_mode0)}
+Xm0  mode0 m0_s vddl vss pinbuf
+Bg1  g1_s 0 v={vddl*v(p_g1)}
+Xg1  g1 g1_s vddl vss pinbuf
+Bg0  g0_s 0 v={vddl*v(p_g0)}
+Xg0  g0 g0_s vddl vss pinbuf
+* static pins: bit k of a code is floor(code/2^k) - 2*floor(code/2^(k+1))
+.param bit0(c)='floor(c)-2*floor(c/2)' bit1(c)='floor(c/2)-2*floor(c/4)'
++ bit2(c)='floor(c/4)-2*floor(c/8)' bit3(c)='floor(c/8)-2*floor(c/16)' bit4(c)='floor(c/16)-2*floor(c/32)'
+Vthr0 thr0_s 0 {vddl*bit0(thr_code)}
+Vthr1 thr1_s 0 {vddl*bit1(thr_code)}
+Vthr2 thr2_s 0 {vddl*bit2(thr_code)}
+Vthr3 thr3_s 0 {vddl*bit3(thr_code)}
+Xthr0 thr0 thr0_s vddl vss pinbuf
+Xthr1 thr1 thr1_s vddl vss pinbuf
+Xthr2 thr2 thr2_s vddl vss pinbuf
+Xthr3 thr3 thr3_s vddl vss pinbuf
+Vta0 ta0_s 0 {vddl*bit0(trim_a)}
+Vta1 ta1_s 0 {vddl*bit1(trim_a)}
+Vta2 ta2_s 0 {vddl*bit2(trim_a)}
+Vta3 ta3_s 0 {vddl*bit3(trim_a)}
+Xta0 ta0 ta0_s vddl vss pinbuf
+Xta1 ta1 ta1_s vddl vss pinbuf
+Xta2 ta2 ta2_s vddl vss pinbuf
+Xta3 ta3 ta3_s vddl vss pinbuf
+Vtb0 tb0_s 0 {vddl*bit0(trim_b)}
+Vtb1 tb1_s 0 {vddl*bit1(trim_b)}
+Vtb2 tb2_s 0 {vddl*bit2(trim_b)}
+Vtb3 tb3_s 0 {vddl*bit3(trim_b)}
+Xtb0 tb0 tb0_s vddl vss pinbuf
+Xtb1 tb1 tb1_s vddl vss pinbuf
+Xtb2 tb2 tb2_s vddl vss pinbuf
+Xtb3 tb3 tb3_s vddl vss pinbuf
+Vten ten_s 0 {vddl*trim_en}
+Xten ten ten_s vddl vss pinbuf
+Vsc0 sc0_s 0 {vddl*bit0(start_code)}
+Vsc1 sc1_s 0 {vddl*bit1(start_code)}
+Vsc2 sc2_s 0 {vddl*bit2(start_code)}
+Vsc3 sc3_s 0 {vddl*bit3(start_code)}
+Vsc4 sc4_s 0 {vddl*bit4(start_code)}
+Xsc0 sc0 sc0_s vddl vss pinbuf
+Xsc1 sc1 sc1_s vddl vss pinbuf
+Xsc2 sc2 sc2_s vddl vss pinbuf
+Xsc3 sc3 sc3_s vddl vss pinbuf
+Xsc4 sc4 sc4_s vddl vss pinbuf
+
+* ---- the readout logic --------------------------------------------------------------
+Xro clk rst_n mode1 mode0 run event1 event0 sc4 sc3 sc2 sc1 sc0
++ rst3 rst2 rst1 rst0 rst_ab sp3 sp2 sp1 sp0 seln3 seln2 seln1 seln0 selp3 selp2 selp1 selp0
++ mod phw phl wr tseln tselp ca cb cx az thp clk_cmp code4 code3 code2 code1 code0 half tsrc_en
++ ev1 ev0 ev_valid ev_masked ev_row1 ev_row0 trip0_4 trip0_3 trip0_2 trip0_1 trip0_0 trip1_4
++ trip1_3 trip1_2 trip1_1 trip1_0 notrip1 notrip0 trip0h_4 trip0h_3 trip0h_2 trip0h_1 trip0h_0
++ trip1h_4 trip1h_3 trip1h_2 trip1h_1 trip1h_0 notriph1 notriph0 done
++ vddl vss readout_cosim
+
+* ---- the IP ------------------------------------------------------------------------
+Xdut vdd vss vddl vref vrst
++ pd00 pd01 pd10 pd11 pd20 pd21 pd30 pd31 pdr0 pdr1 pdr2 pdr3
++ c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp rowrst0 rowrst1 rowrst2 rowrst3 modh
++ rst0 rst1 rst2 rst3 rst_ab sp0 sp1 sp2 sp3 seln0 seln1 seln2 seln3 selp0 selp1 selp2 selp3 mod
++ phw phl wr tseln tselp ca cb cx az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
++ g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ten event0 event1 bectra
+
+* ---- the array around it -------------------------------------------------------------
+Xpd00 pd00 vss l_pd00 photodiode_ctl
+Xpd01 pd01 vss l_pd01 photodiode_ctl
+Xpd10 pd10 vss l_pd10 photodiode_ctl
+Xpd11 pd11 vss l_pd11 photodiode_ctl
+Xpd20 pd20 vss l_pd20 photodiode_ctl
+Xpd21 pd21 vss l_pd21 photodiode_ctl
+Xpd30 pd30 vss l_pd30 photodiode_ctl
+Xpd31 pd31 vss l_pd31 photodiode_ctl
+Xnb0 pd00 modh vdd vss left_nb
+Xnb1 pd10 modh vdd vss left_nb
+Xnb2 pd20 modh vdd vss left_nb
+Xnb3 pd30 modh vdd vss left_nb
+Xrn0 pdr0 rowrst0 vrst l_pdr0 vdd vss right_nb
+Xrn1 pdr1 rowrst1 vrst l_pdr1 vdd vss right_nb
+Xrn2 pdr2 rowrst2 vrst l_pdr2 vdd vss right_nb
+Xrn3 pdr3 rowrst3 vrst l_pdr3 vdd vss right_nb
+Xrows0 c0b0 c0bb0 c0b1 c0bb1 vdd vss rows124
+Xrows1 c1b0 c1bb0 c1b1 c1bb1 vdd vss rows124

@@ -86,14 +86,23 @@ All controls are registered outputs of `rtl/readout.sv`, at vddl, level-shifted 
 | sel | 1 | seln/selpb of the row | both rows | row | tseln/tselpb, tsrc code k |
 | W_sig | 3 | phw, ca, az | phw, ca, az | - | phw, ca, az |
 | L_sig | 3 | phl, cb, az | phl, cb, az | phl, cx, az | phl, cb, az |
-| write | 4 | wr, sp, phw (S := PD) | - | (after reset) wr, sp | - |
+| write | 4 | wr, sp, phw (S := PD) | - | (after reset) wr, sp, phw | - |
 | reset | 2 | - | rst both rows (to vrst) | rst (PD reset) | tsrc to code 0, half 0 |
 | L_ref | 3 | phl, cb | phl, cb | - | phl, cb |
 | W_ref | 3 | phw, ca, thp | phw, ca, thp | phw, ca, thp | phw, ca, thp |
 | strobe | 1 | comparator clk | clk | clk | clk |
 | reset PD | 2 | rst (PD reset) | - | - | - |
 
-Row slot: T 22 ticks (5.5 us), C 20 ticks, I 21 ticks; the bench frame is four row slots (two in C).
+Row slot: T 20 ticks (5.0 us), C 16 ticks (4.0 us), I 14 ticks (3.5 us), test 16 ticks (4.0 us): the
+sum of each column's phases (an earlier count of 22, 20 and 21 added phases that the mode skips). The
+bench frame is four row slots (two in C). In I mode, the write has phw as in T: the write buffer is
+the pixel pair with the column's PMOS loads and the NMOS tail (W configuration). Selects (seln,
+selp, or tseln/tselp in test) stay on from sel to strobe; sp, wr and phw of the write phase all end
+together. The select of the row is off in T's reset PD. C mode reads the fixed row pairs (0,1) and
+(2,3) (see `rtl/readout.sv` for why the shifted pair (1,2) is not read in a 4-row column). rst_ab is
+high in T, C and test (RST of the deselected rows rests at vab), low in I. Priming (events masked and
+flagged): two frames on entry to T, one on entry to C and to I; every start from idle is an entry.
+Events are sampled on the clock edge that ends the strobe tick.
 
 ## Frame timing and the bench's light
 
