@@ -5,6 +5,7 @@
 *   thr_code  threshold code (5 = 40 mV input-referred at gain 4)
 *   trim_a trim_b trim_en   column trims and trim enable (static pins)
 *   start_code  first code of the test ramps (benches only)
+* The scene file also defines gap (ticks) as a parameter; its bits are tied here.
 *
 * What is real here: the readout logic (rtl/readout.sv in d_cosim) drives bectra's 1.2 V pins
 * through sg13g2 stdcell buffers; every bench pin comes through 1 kOhm into a stdcell buffer with
@@ -19,12 +20,15 @@
 .include $ROOT/benches/lib/rows124.sp
 
 * ---- supplies and references ----------------------------------------------------------
-Vdd   vdd  0 {vdd}
-Vddl  vddl 0 {vddl}
+* Power-up: every supply and reference ramps from 0 in 1 us (the operating point of the whole
+* pair with its latches and start-up circuits is then the trivial one at 0 V); the readout
+* is held in reset until 0.5 us and started at t_run.
+Vdd   vdd  0 pwl(0 0 1u {vdd})
+Vddl  vddl 0 pwl(0 0 1u {vddl})
 Vss   vss  0 0
-Vref0 vref0 0 1.20
+Vref0 vref0 0 pwl(0 0 1u 1.20)
 Rref  vref0 vref 1k
-Vrst0 vrst0 0 1.60
+Vrst0 vrst0 0 pwl(0 0 1u 1.60)
 Rrst  vrst0 vrst 100
 
 * ---- logic pins: a source through 1 kOhm into a stdcell input buffer ------------------
@@ -35,7 +39,7 @@ X1 y a vddl vss sg13g2_buf_1
 * 4 MHz clock, rising edges at n * 250 ns
 Vck  ck_s 0 pulse(0 {vddl} 0 2n 2n 123n 250n)
 Xck  clk ck_s vddl vss pinbuf
-Vrn  rn_s 0 pwl(0 0 0.5u 0 0.502u {vddl})
+Vrn  rn_s 0 pwl(0 0 1.2u 0 1.202u {vddl})
 Xrn  rst_n rn_s vddl vss pinbuf
 Vrun run_s 0 pwl(0 0 {t_run} 0 {t_run+2n} {vddl})
 Xrun run run_s vddl vss pinbuf
@@ -86,14 +90,31 @@ Xsc1 sc1 sc1_s vddl vss pinbuf
 Xsc2 sc2 sc2_s vddl vss pinbuf
 Xsc3 sc3 sc3_s vddl vss pinbuf
 Xsc4 sc4 sc4_s vddl vss pinbuf
+* frame gap (idle ticks after each frame, the bench's light window), from the scene file
+Vgap0 gap0_s 0 {vddl*(floor(gap/1)-2*floor(gap/2))}
+Xgap0 gap0 gap0_s vddl vss pinbuf
+Vgap1 gap1_s 0 {vddl*(floor(gap/2)-2*floor(gap/4))}
+Xgap1 gap1 gap1_s vddl vss pinbuf
+Vgap2 gap2_s 0 {vddl*(floor(gap/4)-2*floor(gap/8))}
+Xgap2 gap2 gap2_s vddl vss pinbuf
+Vgap3 gap3_s 0 {vddl*(floor(gap/8)-2*floor(gap/16))}
+Xgap3 gap3 gap3_s vddl vss pinbuf
+Vgap4 gap4_s 0 {vddl*(floor(gap/16)-2*floor(gap/32))}
+Xgap4 gap4 gap4_s vddl vss pinbuf
+Vgap5 gap5_s 0 {vddl*(floor(gap/32)-2*floor(gap/64))}
+Xgap5 gap5 gap5_s vddl vss pinbuf
+Vgap6 gap6_s 0 {vddl*(floor(gap/64)-2*floor(gap/128))}
+Xgap6 gap6 gap6_s vddl vss pinbuf
+Vgap7 gap7_s 0 {vddl*(floor(gap/128)-2*floor(gap/256))}
+Xgap7 gap7 gap7_s vddl vss pinbuf
 
 * ---- the readout logic --------------------------------------------------------------
-Xro clk rst_n mode1 mode0 run event1 event0 sc4 sc3 sc2 sc1 sc0
+Xro clk rst_n mode1 mode0 run event1 event0 sc4 sc3 sc2 sc1 sc0 gap7 gap6 gap5 gap4 gap3 gap2 gap1 gap0
 + rst3 rst2 rst1 rst0 rst_ab sp3 sp2 sp1 sp0 seln3 seln2 seln1 seln0 selp3 selp2 selp1 selp0
 + mod phw phl wr tseln tselp ca cb cx az thp clk_cmp code4 code3 code2 code1 code0 half tsrc_en
 + ev1 ev0 ev_valid ev_masked ev_row1 ev_row0 trip0_4 trip0_3 trip0_2 trip0_1 trip0_0 trip1_4
 + trip1_3 trip1_2 trip1_1 trip1_0 notrip1 notrip0 trip0h_4 trip0h_3 trip0h_2 trip0h_1 trip0h_0
-+ trip1h_4 trip1h_3 trip1h_2 trip1h_1 trip1h_0 notriph1 notriph0 done
++ trip1h_4 trip1h_3 trip1h_2 trip1h_1 trip1h_0 notriph1 notriph0 done fstart pe1 pe0
 + vddl vss readout_cosim
 
 * ---- the IP ------------------------------------------------------------------------
@@ -102,7 +123,7 @@ Xdut vdd vss vddl vref vrst
 + c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp rowrst0 rowrst1 rowrst2 rowrst3 modh
 + rst0 rst1 rst2 rst3 rst_ab sp0 sp1 sp2 sp3 seln0 seln1 seln2 seln3 selp0 selp1 selp2 selp3 mod
 + phw phl wr tseln tselp ca cb cx az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
-+ g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ten event0 event1 bectra
++ pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ten event0 event1 bectra
 
 * ---- the array around it -------------------------------------------------------------
 Xpd00 pd00 vss l_pd00 photodiode_ctl
@@ -121,5 +142,5 @@ Xrn0 pdr0 rowrst0 vrst l_pdr0 vdd vss right_nb
 Xrn1 pdr1 rowrst1 vrst l_pdr1 vdd vss right_nb
 Xrn2 pdr2 rowrst2 vrst l_pdr2 vdd vss right_nb
 Xrn3 pdr3 rowrst3 vrst l_pdr3 vdd vss right_nb
-Xrows0 c0b0 c0bb0 c0b1 c0bb1 vdd vss rows124
-Xrows1 c1b0 c1bb0 c1b1 c1bb1 vdd vss rows124
+Xrows0 c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp vdd vss rows124
+Xrows1 c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp vdd vss rows124

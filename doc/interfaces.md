@@ -34,9 +34,9 @@ A block bench may make vbn/vbp with a bench current through a diode-connected un
 
 ```
 pixel  pd pdr b bb vn vp rst sp mod seln selpb vrst vdd vss
-ext    b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb tseln tselpb tstep tbase vbn vbp vdd vss
+ext    b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb tseln tselpb tstep tbase vbn vbp pe0 pe0b pe1 pe1b vdd vss
 bias   vbn vbp vab vdd vss
-ota    inp inn outp outn cmref vbn vbp vdd vss
+ota    inp inn outp outn cmref vbn vbp vdd vss az azb
 vga    vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b vthr vtlo vtrim vmid vbn vbp vdd vss
 thref  vref thr0 thr0b thr1 thr1b thr2 thr2b thr3 thr3b ta0 ta0b ta1 ta1b ta2 ta2b ta3 ta3b tb0 tb0b tb1 tb1b tb2 tb2b tb3 tb3b ten tenb vthr vtlo vtrima vtrimb vmid vdd vss
 comp   inp inn clk clkb q qb vdd vss
@@ -84,25 +84,34 @@ All controls are registered outputs of `rtl/readout.sv`, at vddl, level-shifted 
 | phase | ticks | T mode (one row) | C mode (row pair, MOD on) | I mode (one row) | test (code k) |
 |---|---|---|---|---|---|
 | sel | 1 | seln/selpb of the row | both rows | row | tseln/tselpb, tsrc code k |
-| W_sig | 3 | phw, ca, az | phw, ca, az | - | phw, ca, az |
-| L_sig | 3 | phl, cb, az | phl, cb, az | phl, cx, az | phl, cb, az |
-| write | 4 | wr, sp, phw (S := PD) | - | (after reset) wr, sp, phw | - |
+| W_sig | 6 | phw, ca, az | phw, ca, az | - | phw, ca, az |
+| L_sig | 6 | phl, cb (5), az | phl, cb (5), az | phl, cb (5), az | phl, cb (5), az |
+| write | 10 | wr, sp, phw (S := PD) | - | (after reset) wr, sp, phw | - |
 | reset | 2 | - | rst both rows (to vrst) | rst (PD reset) | tsrc to code 0, half 0 |
-| L_ref | 3 | phl, cb | phl, cb | - | phl, cb |
-| W_ref | 3 | phw, ca, thp | phw, ca, thp | phw, ca, thp | phw, ca, thp |
-| strobe | 1 | comparator clk | clk | clk | clk |
+| L_ref | 6 | phl, cb | phl, cb | - | phl, cb |
+| W_ref | 6 | phw, ca, thp | phw, ca, thp | phw, cx, thp | phw, ca, thp |
+| strobe | 1 | comparator clk, thp | clk, thp | clk, thp | clk, thp |
 | reset PD | 2 | rst (PD reset) | - | - | - |
 
-Row slot: T 20 ticks (5.0 us), C 16 ticks (4.0 us), I 14 ticks (3.5 us), test 16 ticks (4.0 us): the
-sum of each column's phases (an earlier count of 22, 20 and 21 added phases that the mode skips). The
-bench frame is four row slots (two in C). In I mode, the write has phw as in T: the write buffer is
-the pixel pair with the column's PMOS loads and the NMOS tail (W configuration). Selects (seln,
-selp, or tseln/tselp in test) stay on from sel to strobe; sp, wr and phw of the write phase all end
-together. The select of the row is off in T's reset PD. C mode reads the fixed row pairs (0,1) and
-(2,3) (see `rtl/readout.sv` for why the shifted pair (1,2) is not read in a 4-row column). rst_ab is
-high in T, C and test (RST of the deselected rows rests at vab), low in I. Priming (events masked and
-flagged): two frames on entry to T, one on entry to C and to I; every start from idle is an entry.
-Events are sampled on the clock edge that ends the strobe tick.
+Row slot: T 38 ticks (9.5 us), C 28 ticks (7.0 us), I 26 ticks (6.5 us), test 28 ticks (7.0 us).
+The W and L phases (6 ticks) and the write (10 ticks) are set by the extractor's settling, which
+the first plan put at 0.6 us a phase: the lines, vn and vp swing by about a volt at each W/L change
+(tie bench: 1.2 to 1.4 us a phase, about 2 us for the write, at every corner). The C-mode row pair
+therefore takes 7 us from select to decision, above the 5 us of the specification's settle_c row
+(listed as unmet). cb opens one tick before az ends in L_sig, so that its switch charge is taken
+while the summing nodes are still held; thp stays high through the strobe, so that the threshold
+and trim plates never float before the decision. In I mode side B samples vmin_sig (cb) and takes
+vmax_ref through cx: its transfer is alpha * (vmax_ref - vmin_sig), intensity with the right sign.
+pe0/pe1 (ext line-pair enables) are high from sel to strobe for the pair of each selected row
+(pair 0 in test mode, where the test row sits). The bench frame is four row slots (two in C). In I
+mode, the write has phw as in T: the write buffer is the pixel pair with the column's PMOS loads and
+the NMOS tail (W configuration). Selects (seln, selp, or tseln/tselp in test) stay on from sel to
+strobe; sp, wr and phw of the write phase all end together. The select of the row is off in T's
+reset PD. C mode reads the fixed row pairs (0,1) and (2,3) (see `rtl/readout.sv` for why the
+shifted pair (1,2) is not read in a 4-row column). rst_ab is high in T, C and test (RST of the
+deselected rows rests at vab), low in I. Priming (events masked and flagged): two frames on entry to
+T, one on entry to C and to I; every start from idle is an entry. Events are sampled on the clock
+edge that ends the strobe tick.
 
 ## Frame timing and the bench's light
 
