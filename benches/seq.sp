@@ -5,7 +5,7 @@ seq: the test sequencer's trip codes against the linearly read threshold, whole 
 * and reports each column's first trip code. benches/post/seqcheck.py reads the settled VGA output
 * of every slot, fits the threshold linearly and compares the trip codes with it.
 * No light, pixels deselected (test mode), gain 4, threshold code 5 (40 mV), trims off.
-.param thr_code=5 trim_a=0 trim_b=0 trim_en=0 start_code=10 t_run=1.9u gap=24
+.param thr_code=5 trim_a=0 trim_b=0 trim_en=0 start_code=10 t_run=3.9u gap=24
 vl_pd00 l_pd00 0 0
 vl_pd01 l_pd01 0 0
 vl_pd10 l_pd10 0 0
@@ -29,7 +29,7 @@ vp_g0 p_g0 0 0
 + v(trip0_0) v(trip0_1) v(trip0_2) v(trip0_3) v(trip0_4) v(trip1_0) v(trip1_1) v(trip1_2) v(trip1_3) v(trip1_4)
 + v(trip0h_0) v(trip0h_1) v(trip0h_2) v(trip0h_3) v(trip0h_4) v(trip1h_0) v(trip1h_1) v(trip1h_2) v(trip1h_3) v(trip1h_4)
 * two ramps of about eight slots (4 us each) from code 10 to the trips near code 16
-.tran 10n 80u 0 50n
+.tran 10n 82u 0 50n
 
 .control
 set num_threads=1

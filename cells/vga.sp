@@ -80,40 +80,49 @@ Cwb xb vss 10f
 * part of their injection cancels in the CDS (the gate opens once with az on, once after the
 * transfer, at nearly the same level); the level-dependent part (the first opening is at the
 * sig level) is a gain error at gain 1 (+1.9 % with 2x wider gates and no dummy, first bench).
-* A half-width PMOS dummy on the bottom plate (gate on the opposite phase) takes back part of
-* it; NMOS dummies as well overcompensated (-2.2 % at ff_cold), and a half-width NMOS is below
-* the minimum width. Result: within 0.7 % at every gain at ff_cold.
-* side A: vmax through ca onto xa; twin on xb from vss through ca
+* A PMOS dummy on the bottom plate (gate on the opposite phase, source and drain on the plate)
+* takes it back. A half-channel dummy (0.3/0.4, half the main PMOS) left the level-dependent
+* part of the NMOS: +0.19 % of gain at gain 4 (tt), an excess of the sampling path over the
+* threshold and trim paths that alone put the trim step at 3.194 mV. l = 0.55 um (tuned on the
+* trim bench: l = 0.5 +0.05 %, 0.6 -0.06 %) nulls it at tt (-0.004 %). NMOS dummies
+* overcompensated (-2.2 % at ff_cold), and a half-width NMOS is below the minimum width.
+* Gain error with l = 0.55 (vga_gain): tt -0.58/-0.23/-0.18/-0.15 %, ff_cold -1.24/-0.37/-0.15/
+* -0.10 % at gain 1/2/4/8 (gain 1 is past the 0.7 % budget at ff_cold, inside the 2 % row).
+* side A: vmax through ca onto xa; twin on xb from cmref through ca
 XMcan ba ca vmax vss sg13_hv_nmos w=0.3u l=0.45u
 XMcap ba cab vmax vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdap ba ca ba vdd sg13_hv_pmos w=0.3u l=0.4u
+XMdap ba ca ba vdd sg13_hv_pmos w=0.3u l=0.55u
 xsa xa ba g0 g0b g1 g1b vdd vss vga_cs
 XMcdn bad ca cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMcdp bad cab cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdadp bad ca bad vdd sg13_hv_pmos w=0.3u l=0.4u
+XMdadp bad ca bad vdd sg13_hv_pmos w=0.3u l=0.55u
 xsad xb bad g0 g0b g1 g1b vdd vss vga_cs
-* side B: vmin through cb (or vmax through cx, I mode) onto xb; twin on xa from vss
+* side B: vmin through cb (or vmax through cx, I mode) onto xb; twin on xa from cmref
 XMcbn bb cb vmin vss sg13_hv_nmos w=0.3u l=0.45u
 XMcbp bb cbb vmin vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdbp bb cb bb vdd sg13_hv_pmos w=0.3u l=0.4u
+XMdbp bb cb bb vdd sg13_hv_pmos w=0.3u l=0.55u
 XMcxn bb cx vmax vss sg13_hv_nmos w=0.3u l=0.45u
 XMcxp bb cxb vmax vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdxp bb cx bb vdd sg13_hv_pmos w=0.3u l=0.4u
+XMdxp bb cx bb vdd sg13_hv_pmos w=0.3u l=0.55u
 xsb xb bb g0 g0b g1 g1b vdd vss vga_cs
 XMbdn bbd cb cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMbdp bbd cbb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdbdp bbd cb bbd vdd sg13_hv_pmos w=0.3u l=0.4u
+XMdbdp bbd cb bbd vdd sg13_hv_pmos w=0.3u l=0.55u
 XMxdn bbd cx cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMxdp bbd cxb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdxdp bbd cx bbd vdd sg13_hv_pmos w=0.3u l=0.4u
+XMdxdp bbd cx bbd vdd sg13_hv_pmos w=0.3u l=0.55u
 xsbd xa bbd g0 g0b g1 g1b vdd vss vga_cs
 
 * ---- threshold and trim (summing node A) ---------------------------------------------------
+* Open (trim bench): at 3.6 V these two paths deliver less charge per volt than the sampling
+* path: output per trim volt 0.9984 (ff, 0 C, 3.0 V), 0.9963 (tt, 0 C, 3.6 V), 0.9896 (ff_cold),
+* against 0.9982-0.9985 at tt, ss_hot, ss_cold; not common-mode charge (a differential twin
+* trim gave 0.9904), not finite gain, hold leakage, tap level or settling.
 * Levels <= 0.5 V: single NMOS switches. The low level (vtlo, vmid) is set while az is high,
-* when the summing node stores its charge; thp drives vthr / vtrim during the transfer (W_ref).
-* When thp falls (before the strobe) the bottom plate just floats at vthr / vtrim, so the
-* threshold charge stays for the strobe; a half-width dummy on thpb takes back the main
-* switch's channel charge at that edge. Twins on xb with both levels the same (vtlo, vmid).
+* when the summing node stores its charge; thp drives vthr / vtrim from W_ref through the
+* strobe, so the plates are driven when the comparator decides; a half-width dummy on thpb
+* takes back the main switch's channel charge when thp falls after the decision. Twins on xb
+* with both levels the same (vtlo, vmid).
 XCth xa th cap_cmim w=4.03u l=4.03u
 XMth0 th az vtlo vss sg13_hv_nmos w=0.3u l=0.45u
 XMth1 th thp vthr vss sg13_hv_nmos w=0.6u l=0.45u

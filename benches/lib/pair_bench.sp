@@ -8,8 +8,7 @@
 * The scene file also defines gap (ticks) as a parameter; its bits are tied here.
 *
 * What is real here: the readout logic (rtl/readout.sv in d_cosim) drives bectra's 1.2 V pins
-* through sg13g2 stdcell buffers; every bench pin comes through 1 kOhm into a stdcell buffer with
-* 2 ns edges; vref and vrst come through their source impedances (1 kOhm, 100 Ohm); each pixel
+* through sg13g2 stdcell buffers; every bench pin comes through 1 kOhm with 2 ns edges; vref and vrst come through their source impedances (1 kOhm, 100 Ohm); each pixel
 * has a photodiode (kit junction + photocurrent), the left neighbour's S and MOD on pd<r>0 and a
 * right neighbour with its own photodiode and RST on pdr<r> (F8); each column's lines carry the
 * 124 undrawn rows (benches/lib/rows124.sp). Ideal: the supplies vdd, vddl and the sources
@@ -20,21 +19,22 @@
 .include $ROOT/benches/lib/rows124.sp
 
 * ---- supplies and references ----------------------------------------------------------
-* Power-up: every supply and reference ramps from 0 in 1 us (the operating point of the whole
+* Power-up: every supply and reference ramps from 0 in 3 us (the operating point of the whole
 * pair with its latches and start-up circuits is then the trivial one at 0 V); the readout
-* is held in reset until 0.5 us and started at t_run.
-Vdd   vdd  0 pwl(0 0 1u {vdd})
-Vddl  vddl 0 pwl(0 0 1u {vddl})
+* is held in reset until 1.2 us and started at t_run (after the ramp).
+Vdd   vdd  0 pwl(0 0 3u {vdd})
+Vddl  vddl 0 pwl(0 0 3u {vddl})
 Vss   vss  0 0
-Vref0 vref0 0 pwl(0 0 1u 1.20)
+Vref0 vref0 0 pwl(0 0 3u 1.20)
 Rref  vref0 vref 1k
-Vrst0 vrst0 0 pwl(0 0 1u 1.60)
+Vrst0 vrst0 0 pwl(0 0 3u 1.60)
 Rrst  vrst0 vrst 100
 
-* ---- logic pins: a source through 1 kOhm into a stdcell input buffer ------------------
+* ---- logic pins: a source through 1 kOhm (the pin's source impedance), 2 ns edges -------
+* (the readout's own inputs are d_cosim bridges, which load nothing; bectra's static pins go
+* into level shifters, whose input stage is the load)
 .subckt pinbuf y src vddl vss
-R1 src a 1k
-X1 y a vddl vss sg13g2_buf_1
+R1 src y 1k
 .ends pinbuf
 * 4 MHz clock, rising edges at n * 250 ns
 Vck  ck_s 0 pulse(0 {vddl} 0 2n 2n 123n 250n)

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Whole-pair scene bench (signoff command bench): `python3 benches/whole.py BENCH`.
+
+BENCH is whole3 (row main_tt) or whole_c (rows main_all, settle_c, power). The bench is a set of
+scene segments (benches/scenes.py), each the whole column pair from power-up with the readout
+logic in d_cosim (benches/lib/pair_bench.sp), simulated by its own ngspice process, all at once;
+the whole pair costs about 19 s of CPU per simulated us, so one long scene would not fit CI.
+
+For each segment it writes, in $SIGNOFF_DIR/SEGMENT/: the scene's sources and expectation (from
+the generator), the bench library with the project root put in for $ROOT, a .spiceinit that
+loads the kit's OSDI models, and the deck (signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the
+scene, the bench). After the runs it scores each segment with benches/post/score.py and prints
+
+    errors = N          wrong outcomes over all segments (main_tt, main_all)
+    power_uw = X        whole_c: every supply over the first patch frame (C mode, test source off)
+    settle_us = X       whole_c: select of the edge frame's first row pair to column 0's decision
+
+A simulation that fails, a missing table or a figure that a segment does not print exits 1.
+"""
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "post"))
+import scenes  # noqa: E402
+import score  # noqa: E402
+
+LIB = ["pair_bench.sp", "readout_cosim.sp", "photodiode.sp", "neighbours.sp", "rows124.sp",
+       "scene_save.inc", "scene_table.ctl"]
+
+# extra measures of a segment (nutmeg lines after the run), keyed by segment name
+MEASURES = {
+    "whole_c_c": """* power over the first patch frame (frame 1), every supply
+meas tran ivdd avg i(vdd) from=$&tf1 to=$&tf2
+meas tran ivddl avg i(vddl) from=$&tf1 to=$&tf2
+meas tran ivref avg i(vref0) from=$&tf1 to=$&tf2
+meas tran ivrst avg i(vrst0) from=$&tf1 to=$&tf2
+let p_vdd = -ivdd * $&vddv * 1e6
+let p_vddl = -ivddl * $&vddlv * 1e6
+let p_vref = -ivref * 1.2 * 1e6
+let p_vrst = -ivrst * 1.6 * 1e6
+let power = p_vdd + p_vddl + p_vref + p_vrst
+echo "# power per supply in uW: vdd $&p_vdd vddl $&p_vddl vref $&p_vref vrst $&p_vrst"
+echo "power_uw = $&power"
+* settle: select of pair (0,1) in the edge frame (frame 3) to column 0's decision
+meas tran tsel when v(seln0)=0.6 rise=1 from=$&tf3
+meas tran tdec when v(event0)=0.6 rise=1 from=$&tf3
+let settle = (tdec - tsel) * 1e6
+echo "settle_us = $&settle"
+""",
+}
+FIGURES = {"whole_c": ["power_uw", "settle_us"], "whole3": []}
+
+
+class BenchError(Exception):
+    pass
+
+
+def osdi_init(pdk_root):
+    models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck"]
+    for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {os.path.join(models, m)}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(seg, header, netlist):
+    return f"""{seg.name}: Bectra column pair, scene segment (benches/whole.py)
+.include {header}
+.include {netlist}
+.param thr_code=5 trim_a=0 trim_b=0 trim_en=0 start_code=0
+.csparam vddv={{vdd}} vddlv={{vddl}}
+.include scene.inc
+.include lib/pair_bench.sp
+.include lib/scene_save.inc
+* KLU: half the CPU time of the default sparse solver on the whole pair
+.options klu
+.control
+set num_threads=1
+* XSPICE's truncation tolerance back at ngspice's default (7; 1 with A devices): 1.45 times
+* faster on the whole pair; needs the 3 us supply ramp of pair_bench to start
+set xtrtol=7
+run
+rusage totiter
+rusage time
+source lib/scene_table.ctl
+{MEASURES.get(seg.name, "")}.endc
+.end
+"""
+
+
+def prepare(seg, out, root, pdk_root, header, netlist):
+    d = os.path.join(out, seg.name)
+    os.makedirs(os.path.join(d, "lib"), exist_ok=True)
+    inc, exp = seg.texts()
+    with open(os.path.join(d, "scene.inc"), "w") as f:
+        f.write(inc)
+    with open(os.path.join(d, "expect"), "w") as f:
+        f.write(exp)
+    for name in LIB:
+        text = open(os.path.join(root, "benches", "lib", name)).read()
+        text = text.replace("$ROOT/benches/lib/", "lib/").replace("$ROOT", root)
+        text = text.replace("$PDK_ROOT", pdk_root)
+        with open(os.path.join(d, "lib", name), "w") as f:
+            f.write(text)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(osdi_init(pdk_root))
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(deck(seg, header, netlist))
+    return d
+
+
+def figures_of(log_text):
+    """'name = number' lines of a run log."""
+    out = {}
+    for m in re.finditer(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", log_text, re.M):
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"figure {m.group(1)} is not a number: {m.group(2)}")
+    return out
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in scenes.BENCHES:
+        print(f"usage: whole.py {{{','.join(scenes.BENCHES)}}} [SEGMENT ...]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        out, header, netlist = (os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as e:
+        print(f"whole: {e} not set (run under signoff)", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    segs = scenes.segments(bench)
+    if argv[2:]:  # while designing: only the segments named (the figures then stay partial)
+        segs = [g for g in segs if g.name in argv[2:]]
+        if len(segs) != len(argv[2:]):
+            print(f"whole: unknown segment in {argv[2:]}", file=sys.stderr)
+            return 2
+    procs = []
+    for seg in segs:
+        d = prepare(seg, out, root, pdk_root, header, netlist)
+        log = open(os.path.join(d, "run.log"), "w")
+        procs.append((seg, d, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log,
+                                               stderr=subprocess.STDOUT), log))
+    errors, figs, failed = 0, {}, []
+    for seg, d, p, log in procs:
+        rc = p.wait()
+        log.close()
+        text = open(os.path.join(d, "run.log")).read()
+        cpu = re.search(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+        print(f"# {seg.name}: ngspice exit {rc}, analysis time {cpu.group(1) if cpu else '?'} s")
+        if rc != 0 or "aborted" in text or not os.path.exists(os.path.join(d, "scene.txt")):
+            failed.append(f"{seg.name}: ngspice failed, see {d}/run.log")
+            continue
+        try:
+            cols = score.read_table(os.path.join(d, "scene.txt"))
+            params, strobes = score.read_expect(os.path.join(d, "expect"))
+            n, report = score.score(cols, params, strobes)
+            figs.update(figures_of(text))
+        except (score.ScoreError, BenchError) as e:
+            failed.append(f"{seg.name}: {e}")
+            continue
+        for line in report:
+            print(f"# {seg.name} {line[2:]}")
+        errors += n
+    if failed:
+        for f in failed:
+            print(f"whole: {f}", file=sys.stderr)
+        return 1
+    print(f"errors = {errors}")
+    for name in FIGURES[bench] if not argv[2:] else []:
+        if name not in figs:
+            print(f"whole: figure {name} missing", file=sys.stderr)
+            return 1
+        print(f"{name} = {figs[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
