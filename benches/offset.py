@@ -159,7 +159,10 @@ def schedule(items):
                              (t_off + LIGHT_EDGE, 0.0)]
         else:
             raise BenchError(f"unknown schedule item {it[0]}")
-    ticks += idle_ticks(2, None, mod=0, rst_ab=1)
+    # two ticks after the last strobe (its decision is read there); the static pins stay as they
+    # were (a trim pin edge here once stopped a run with 'timestep too small')
+    last_trim = [it[2] if it[0] == "test" else it[1] for it in items if it[0] != "gap"][-1]
+    ticks += idle_ticks(2, last_trim, mod=0, rst_ab=1)
     return ticks, light, labels
 
 

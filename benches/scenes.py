@@ -201,7 +201,7 @@ def t_entry_step(name, still):
     """reset -> T: two priming frames (the second stores the base exposure in S), a step frame
     with steps of +100, +46 and -46 mV (fire) and +34 and -34 mV (must not), then `still` still
     frames (the step's new levels held: no event may fire)."""
-    s = Scene(name, t_run=3.9e-6, vth_mv=40, gain=4)
+    s = Scene(name, t_run=1.9e-6, vth_mv=40, gain=4)
     for _ in range(2):
         s.frame("T", default=BASE)
     for _ in range(1 + still):
@@ -212,7 +212,7 @@ def t_entry_step(name, still):
 def c_patches_edges(name):
     """reset -> C: a priming frame, uniform 2x2 patches (flat fields) at 0.35, 0.6, 0.9 and
     1.4 V of exposure (the clamp holds PD; no event may fire), then one edge in each column."""
-    s = Scene(name, t_run=3.9e-6, vth_mv=40, gain=4)
+    s = Scene(name, t_run=1.9e-6, vth_mv=40, gain=4)
     s.frame("C", default=BASE)
     s.frame("C", {**{p: 0.35 for p in PAIR01}, **{p: 0.60 for p in PAIR23}})
     s.frame("C", {**{p: 0.90 for p in PAIR01}, **{p: 1.40 for p in PAIR23}})
@@ -227,7 +227,7 @@ def i_exposures(name):
     """reset -> I at gain 1: a priming frame, then a frame whose rows hold exposures of 0.3,
     0.7, 1.0 and 1.3 V (column 0) and 0.1 to 1.0 V (column 1); vout is checked against
     VRST - PD (F16) and the event against the 160 mV threshold of gain 1."""
-    s = Scene(name, t_run=3.9e-6, vth_mv=40, gain=4, vth_mv_i=160, gain_i=1)
+    s = Scene(name, t_run=1.9e-6, vth_mv=40, gain=4, vth_mv_i=160, gain_i=1)
     expo = {"pd00": 0.3, "pd10": 0.7, "pd20": 1.0, "pd30": 1.3,
             "pd01": 0.1, "pd11": 0.3, "pd21": 0.7, "pd31": 1.0}
     s.frame("I", expo)
@@ -238,7 +238,7 @@ def i_exposures(name):
 def c_edges(name):
     """reset -> C: a priming frame, then one edge in each row pair (column 0 in pair (0,1) and
     both columns in pair (2,3))."""
-    s = Scene(name, t_run=3.9e-6, vth_mv=40, gain=4)
+    s = Scene(name, t_run=1.9e-6, vth_mv=40, gain=4)
     s.frame("C", default=BASE)
     s.frame("C", {**{p: BASE for p in PIXELS}, "pd11": BASE + 0.1, "pdr2": BASE + 0.1})
     return s
@@ -248,7 +248,7 @@ def c_then_t(name):
     """reset -> C (a priming frame, one edge in each row pair), then C -> T: two priming
     frames and a still frame (no event may fire: charge left by C mode must not read as
     motion, F7 and second review S3)."""
-    s = Scene(name, t_run=3.9e-6, vth_mv=40, gain=4)
+    s = Scene(name, t_run=1.9e-6, vth_mv=40, gain=4)
     s.frame("C", default=BASE)
     s.frame("C", {**{p: BASE for p in PIXELS}, "pd11": BASE + 0.1, "pdr2": BASE + 0.1})
     for _ in range(3):

@@ -5,7 +5,7 @@ seq: the test sequencer's trip codes against the linearly read threshold, whole 
 * and reports each column's first trip code. benches/post/seqcheck.py reads the settled VGA output
 * of every slot, fits the threshold linearly and compares the trip codes with it.
 * No light, pixels deselected (test mode), gain 4, threshold code 5 (40 mV), trims off.
-.param thr_code=5 trim_a=0 trim_b=0 trim_en=0 start_code=10 t_run=3.9u gap=24
+.param thr_code=5 trim_a=0 trim_b=0 trim_en=0 start_code=10 t_run=1.9u gap=24
 vl_pd00 l_pd00 0 0
 vl_pd01 l_pd01 0 0
 vl_pd10 l_pd10 0 0

@@ -80,9 +80,6 @@ def deck(seg, header, netlist):
 .options klu
 .control
 set num_threads=1
-* XSPICE's truncation tolerance back at ngspice's default (7; 1 with A devices): 1.45 times
-* faster on the whole pair; needs the 3 us supply ramp of pair_bench to start
-set xtrtol=7
 run
 rusage totiter
 rusage time

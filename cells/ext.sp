@@ -48,13 +48,12 @@ xtns  vn  phw tn  vss  sg13_hv_nmos w=1u l=0.45u
 * at the start of W (not from vdd: vn carries ~1 pF of input sources and wire).
 xvnf  vdd vbp vnp vss  sg13_hv_nmos w=2u l=1u
 xvnh  vn  phwb vnp vss sg13_hv_nmos w=2u l=0.45u
-* limiter gates per line pair: vbp while the pair is enabled, vdd (off) otherwise, so the
-* lines of a pair with no selected row float instead of running rail to rail each phase
-* (which costs power and kicks the bias lines).
-xq0p  vbq0 pe0b vbp vdd sg13_hv_pmos w=1u l=0.45u
-xq0h  vbq0 pe0  vdd vdd sg13_hv_pmos w=1u l=0.45u
-xq1p  vbq1 pe1b vbp vdd sg13_hv_pmos w=1u l=0.45u
-xq1h  vbq1 pe1  vdd vdd sg13_hv_pmos w=1u l=0.45u
+* Pair enable on the loads: a series switch between each line's limiter and its load
+* (below), on while the pair holds a selected row, so that the lines of a pair with no
+* selected row float instead of running rail to rail each phase. The limiters' gates stay on
+* vbp / vbn all the time: switching 12 unit gates per pair from a rail onto the bias lines
+* at every select dumped their charge on vbn and vbp (vbn 0.77 -> 0.58 V at tt, more than
+* 10 us to recover: offset bench), starving the tails.
 * bias decoupling in the column (0.5 pF each): the limiters' and tails' drains swing by
 * volts at phase edges and would kick vbn / vbp through Cgd.
 xdcp  vbp vdd cap_cmim w=18.2u l=18.2u
@@ -70,10 +69,15 @@ xpl0  b0  gcp lp0 vdd  sg13_hv_pmos w=2u l=4u
 xpl1  bb0 gcp lp1 vdd  sg13_hv_pmos w=2u l=4u
 xpl2  b1  gcp lp2 vdd  sg13_hv_pmos w=2u l=4u
 xpl3  bb1 gcp lp3 vdd  sg13_hv_pmos w=2u l=4u
-xplm0 lp0 vbq0 vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-xplm1 lp1 vbq0 vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-xplm2 lp2 vbq1 vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-xplm3 lp3 vbq1 vdd vdd  sg13_hv_pmos w=4u l=4u m=6
+xplm0 lq0 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
+xplm1 lq1 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
+xplm2 lq2 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
+xplm3 lq3 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
+* pair-enable switches (triode at <= 3 uA: a few mV)
+xpsw0 lp0 pe0b lq0 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw1 lp1 pe0b lq1 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw2 lp2 pe1b lq2 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw3 lp3 pe1b lq3 vdd  sg13_hv_pmos w=2u l=0.45u
 * min selector followers: source gcp, gate the line; the lowest line conducts the pull-up.
 * Wide and short, body in their own n-well at gcp: Vsg ~0.7 V, so the winning line sits at
 * vdd - Vsg(load) - Vsg(follower) ~ vdd - 2 V, above vn + Vdsat of the winning input.
@@ -146,20 +150,20 @@ xtps  vp  phlb tp vdd  sg13_hv_pmos w=1u l=0.45u
 xgnd  gpd vbn vss vss  sg13_hv_nmos w=1u l=4u
 xgnds gcn phl gpd vss  sg13_hv_nmos w=1u l=0.45u
 xgnl  gcn phlb vss vss sg13_hv_nmos w=1u l=0.45u
-* NMOS line loads (2u/8u), each over a limiter of 6 units (3 uA) whose gate is vbn while
-* the pair is enabled, vss otherwise.
-xq0n  vbm0 pe0 vbn vss  sg13_hv_nmos w=1u l=0.45u
-xq0l  vbm0 pe0b vss vss sg13_hv_nmos w=1u l=0.45u
-xq1n  vbm1 pe1 vbn vss  sg13_hv_nmos w=1u l=0.45u
-xq1l  vbm1 pe1b vss vss sg13_hv_nmos w=1u l=0.45u
+* NMOS line loads (2u/8u), each over a limiter of 6 units (3 uA) on vbn, through a
+* pair-enable switch (the limiters' gates stay on vbn, see the PMOS side).
 xnl0  b0  gcn ln0 vss  sg13_hv_nmos w=2u l=8u
 xnl1  bb0 gcn ln1 vss  sg13_hv_nmos w=2u l=8u
 xnl2  b1  gcn ln2 vss  sg13_hv_nmos w=2u l=8u
 xnl3  bb1 gcn ln3 vss  sg13_hv_nmos w=2u l=8u
-xnlm0 ln0 vbm0 vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnlm1 ln1 vbm0 vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnlm2 ln2 vbm1 vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnlm3 ln3 vbm1 vss vss  sg13_hv_nmos w=1u l=4u m=6
+xnlm0 lm0 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
+xnlm1 lm1 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
+xnlm2 lm2 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
+xnlm3 lm3 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
+xnsw0 ln0 pe0 lm0 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw1 ln1 pe0 lm1 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw2 ln2 pe1 lm2 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw3 ln3 pe1 lm3 vss  sg13_hv_nmos w=1u l=0.45u
 * max selector followers; drain switches: phlb (no current outside L) and pe0b/pe1b.
 xnf0  fn0 b0  gcn vss  sg13_hv_nmos w=1u l=2u
 xnf1  fn1 bb0 gcn vss  sg13_hv_nmos w=1u l=2u

@@ -19,15 +19,15 @@
 .include $ROOT/benches/lib/rows124.sp
 
 * ---- supplies and references ----------------------------------------------------------
-* Power-up: every supply and reference ramps from 0 in 3 us (the operating point of the whole
+* Power-up: every supply and reference ramps from 0 in 1 us (the operating point of the whole
 * pair with its latches and start-up circuits is then the trivial one at 0 V); the readout
-* is held in reset until 1.2 us and started at t_run (after the ramp).
-Vdd   vdd  0 pwl(0 0 3u {vdd})
-Vddl  vddl 0 pwl(0 0 3u {vddl})
+* is held in reset until 1.2 us and started at t_run.
+Vdd   vdd  0 pwl(0 0 1u {vdd})
+Vddl  vddl 0 pwl(0 0 1u {vddl})
 Vss   vss  0 0
-Vref0 vref0 0 pwl(0 0 3u 1.20)
+Vref0 vref0 0 pwl(0 0 1u 1.20)
 Rref  vref0 vref 1k
-Vrst0 vrst0 0 pwl(0 0 3u 1.60)
+Vrst0 vrst0 0 pwl(0 0 1u 1.60)
 Rrst  vrst0 vrst 100
 
 * ---- logic pins: a source through 1 kOhm (the pin's source impedance), 2 ns edges -------

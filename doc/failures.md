@@ -41,6 +41,21 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **cb and az opening on the same edge** left the sampling switch's charge uncancelled between the
   signal and reference reads. Fix: cb opens one tick before az at the end of L_sig.
 
+- **The bias lines collapsed at every select** (offset bench, tt). ext switched its limiters'
+  gates (12 unit gates per line pair) from a rail onto vbn and vbp whenever a pair was enabled;
+  the charge shared with the 0.5 pF of decoupling dropped vbn from 0.77 to 0.58 V and lifted vbp
+  from 2.49 to 2.71 V, taking over 10 us to recover: the tails starved, the test-path gain fell
+  to about 3.2 and vab sagged from 1.86 to 1.62 V over three C slots. The tie bench had missed it
+  (its pair enable stayed on). Fix: the limiters' gates stay on vbn and vbp, and a series switch
+  between each limiter and its load takes the pair enable (tie and pixel_write rerun at tt:
+  tie errors within 0.4 mV, eps -0.94 mV).
+- **The whole pair is far slower to simulate than the plan's CI table assumed** (whole3 segments
+  at tt: about 15 s of CPU per simulated us with five runs on the machine; the plan budgeted 6 to
+  10 minutes for a whole-pair bench). A T frame (four 9.5 us row slots and the light gap) alone
+  costs about 10 CPU-minutes. The scene benches were split into segments that run in parallel,
+  and the whole-pair benches (whole3, whole_c, seq, offset) were moved out of CI to make
+  targets; their rows stand in the pending list.
+
 ## Blocks
 
 - **ext: L phase drew 120 uA.** An inner node named `gnd` is ngspice's global ground. Renamed.
@@ -74,6 +89,18 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   (about 253 Ohm, 4.9 uA in test mode only). Lumping the units below the base tap was rejected:
   the end resistance and the sheet follow different temperature coefficients, so long lumped
   resistors would miss their units by up to 3% at the corners.
+
+- **vga: trim step 0.28% short** (trim bench, tt). Two causes: the bench's 1 kOhm vref source
+  drops 1.19 mV under the divider's 1.19 uA (-0.12%), and the half-channel PMOS dummies of the
+  input switches left the NMOS's level-dependent charge, raising the gain (+0.16 to +0.19% at gain
+  4). Fix: dummies l = 0.55 um; vref in the trim and gain benches through 10 Ohm and 5 pF, for the
+  chip's buffered reference. At tt, ss_hot and ss_cold the trim reach now misses +-24 mV by 1 to
+  8 uV; at ff_cold the trim and threshold paths deliver about 1% less charge per volt than the
+  sampling path (cause not found).
+- **vga: step scatter of +-30 to +-80 uV** was numerical (reltol 1e-4 on 1.3 V nodes); the trim and
+  gain benches carry their own reltol 1e-5.
+- **vga: gain read inside the strobe tick 10% low.** The comparator's kick-back moves the VGA
+  outputs at the strobe; the benches read at the end of W_ref. The kick-back itself is open.
 
 ## Logic and benches
 
