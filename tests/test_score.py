@@ -98,6 +98,16 @@ def test_masked_frame_allows_no_event():
     assert errors == 0
 
 
+def test_priming_read_is_judged_on_its_masking_only():
+    # a priming read compares PD with an unwritten S (300 mV here): no intent, no guard band
+    reads = [((1,), {"s10": (1.3, 1.3, 1.3), "pd10": (1.6, 1.6, 1.6)}, 1, 0, 0, 0, 0)]
+    errors, _ = score.score(table(reads), PARAMS, [("T", (1,), 1, 0, 0)])
+    assert errors == 0
+    reads = [((1,), {"s10": (1.559, 1.559, 1.559), "pd10": (1.6, 1.6, 1.6)}, 1, 0, 0, 0, 0)]
+    errors, _ = score.score(table(reads), PARAMS, [("T", (1,), 1, 0, 0)])
+    assert errors == 0
+
+
 def test_guard_band_is_a_scene_error():
     reads = [((0,), {"pd00": (1.5, 1.559, 1.6)}, 0, 1, 0, 0, 0)]
     errors, _ = score.score(table(reads), PARAMS, [("T", (0,), 0, 1, 0)])

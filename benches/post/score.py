@@ -20,6 +20,7 @@ falling edge of `az` before the strobe, and, for intensity, at the strobe (refer
 
 An event is true when the contrast (or intensity) exceeds the input-referred threshold.  A read
 whose truth lies within `guard_mv` of the threshold is a scene error: the bench must not make one.
+A masked (priming) read holds no valid exposure by design: only its masking is judged.
 The expectation file lists every strobe in order, with the mode, rows, masked flag and the
 intended event of each column, and the threshold and gain (vth_mv, gain; vth_mv_I, gain_I for
 I mode where they differ); a strobe whose truth differs from the intended event is a scene
@@ -177,7 +178,9 @@ def score(cols, params, strobes, columns=(0, 1)):
             ev = int(at(t, need(cols, f"ev{c}"), t_ev) > LOGIC_HIGH)
             want = int(truth > vth)
             line += f" | c{c} truth:{truth*1e3:.1f}mV ev:{ev}"
-            if abs(truth - vth) < guard:
+            if masked_exp:
+                pass  # a priming read holds no valid exposure: only the masking is judged
+            elif abs(truth - vth) < guard:
                 errors += 1
                 line += " ERROR scene within guard band"
             elif want != ev_exp[c]:

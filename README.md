@@ -22,11 +22,43 @@ event threshold without light, so that a tester can set the static 4-bit thresho
 
 ## Results
 
-Schematic-level figures (no drawn block yet), from the runs named in each row: `signoff sim
-signoff/bectra.toml BENCH --corner CORNER`, or the CI run of `signoff run`. Every limit is the
-specification's, locked in `signoff/bectra.limits.toml`; rows not met stand in `signoff/pending`.
+Schematic-level figures (no block is drawn yet), all from one run of `signoff run
+signoff/bectra.toml` on this tree (the run that CI repeats; nominal corners, no mismatch sample).
+Every limit is the specification's, locked in `signoff/bectra.limits.toml`, or the project's own
+(from the architecture's block budgets and the design review). Rows not met stand in
+`signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN, not a sign-off.
 
-RESULTS_TABLE
+| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.58 / -0.23 / -0.18 / -0.15 | -0.25 / -0.17 / -0.17 / -0.18 | -0.13 / -0.14 / -0.16 / -0.22 | -1.24 / -0.37 / -0.15 / -0.10 | met |
+| vga_pm (deg, gain-1 loop) | >= 55 | 89.7 | 89.8 | 89.8 | 89.7 | met |
+| cmfb_pm (deg) | >= 45 | 83.2 | 83.2 | 83.0 | 83.3 | met |
+| bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | met |
+| trim_span_lo (mV) | <= -24 | -23.993 | -23.9995 | -23.995 | -23.728 | unmet |
+| trim_span_hi (mV) | >= 24 | 23.999 | 23.995 | 23.992 | 23.850 | unmet |
+| trim_step (mV) | <= 3.2 | 3.20007 | 3.1998 | 3.1993 | 3.1864 | unmet (tt) |
+| noise (mV rms, .noise estimate, stretch) | < 1.5 | 1.87 | 2.10 | 1.76 | 1.78 | stretch, unmet |
+| main_tt, main_all, settle_c, power, seq_code | | | | | | whole-pair benches outside CI: pending |
+| offset_untrim, thr_err_trim_tr | | | | | | offset bench outside CI, no figure yet: pending |
+| thr_err_trim, model_agree, logic_bench, flow rows | | | | | | not built: pending |
+
+| project row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| extractor tie error W, k = 2 / 4 (mV) | within +-2 | 0.26 / 0.16 | -0.01 / 0.14 | 0.57 / 1.37 | 0.29 / -0.22 | met |
+| extractor tie error L, k = 2 / 4 (mV) | within +-2 | -0.19 / 0.34 | 0.23 / 2.73 | -0.19 / 0.22 | -0.15 / -0.30 | unmet (L k=4, ss_hot) |
+| write pedestal eps (mV) | within +-1.5 | -0.94 | -1.41 | -2.97 | 0.40 | unmet (ss_cold) |
+| RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
+| PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 273 | 247 | 254 | 296 | met |
+| comparator decision, 1 mV (ns) | <= 50 | 2.6 | 3.6 | 3.2 | 2.0 | met |
+| test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
+| bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
+
+The whole column pair simulates (every block as transistors, the readout logic in d_cosim), but at
+about 15 s of CPU per simulated microsecond: its scene benches (whole3, whole_c), the sequencer
+check (seq) and the offset bench run by hand from `benches/long.toml`, outside CI, and their rows
+stay pending. The first whole-pair run at tt (whole3's I segment, before the extractor's bias fix)
+gave 23 wrong outcomes: the VGA's output stayed flat in I mode (doc/datasheet.md).
 
 The datasheet is `doc/datasheet.md`; design failures met on the way are in `doc/failures.md`;
 the review of the plan and the bench covering each finding are in `doc/design_review.rst`.

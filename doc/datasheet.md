@@ -21,11 +21,43 @@ and the design review.
 
 ## Block figures at typical (tt)
 
-DATASHEET_BLOCKS
+Run: `signoff run signoff/bectra.toml` on this tree (schematic), tt unless said; every corner's
+figure is in the README's table and in `build/signoff/bectra/spec/values.csv` after a run.
+
+| block | figure | value | bench |
+|---|---|---|---|
+| ext | tie error W / L, four tied inputs | 0.16 / 0.34 mV | tie |
+| ext | phase settling W / L (plan 0.6 us) | about 1.3 us (tie bench, every corner: 1.2 to 1.4 us) | tie |
+| ext + pixel | write pedestal eps | -0.94 mV (ss_cold -2.97 mV, unmet) | pixel_write |
+| ext | current per column | about 3.4 uA average in a phase (budget 7) | tie |
+| bias | total current / unit currents N, P | 2.71 uA / 0.51, 0.48 uA | bias_start |
+| bias | start-up, slow supply ramp | 0 us after the supply's 90% | bias_start |
+| bias | VAB / clamp level | 1.86 V / 1.17 V | bias_start |
+| pixel | PD stop under the clamp at 30 pA, 85 C, 1.25 ms | 1.296 V (swing 247 mV, C-mode load) | clamp (ss_hot) |
+| ls_rst | to within 10 mV of VAB / VAB bump | 2.7 ns / 10.3 mV | ls_rst |
+| vga | gain error at gains 1, 2, 4, 8 | -0.58, -0.23, -0.18, -0.15 % | vga_gain |
+| ota | phase margin gain-1 loop / CMFB loop | 89.7 / 83.2 deg | vga_loop |
+| vga | input-referred noise (.noise estimate: ngspice has no periodic noise analysis) | 1.87 mV rms | noise |
+| vga + thref | trim reach / largest step | -23.993 .. +23.999 mV / 3.20007 mV | trim |
+| comp | decision for 1 mV / offset sigma (12 seeds, earlier run) | 2.6 ns / 4.5 mV | comp |
+| tsrc | LSB / INL / settling to 0.1 LSB | 2.4971 mV / 8e-7 LSB / 0.107 us | tsrc |
+| readout | Icarus bench checks / unknown outputs after reset | 0 failed / 0 | logic |
 
 ## CPU time (one thread, this machine)
 
-DATASHEET_CPU
+Measured on this machine (8 cores), one ngspice thread a run, schematic netlists.
+
+| bench | what | CPU time | in CI |
+|---|---|---|---|
+| vga_gain | two CDS cycles a gain, reltol 1e-5 | 3 to 4 min a corner | yes |
+| trim | 17-slot transient, reltol 1e-5 | 6 to 10 min a corner | yes |
+| noise, vga_loop, comp, tsrc, tie, pixel_write, ls_rst, clamp, bias_start | block benches | 2 s to 1 min a corner | yes |
+| logic | Icarus bench of the readout | under 1 s | yes |
+| signoff run (all of the above, 4 corners) | | 68 CPU-min, 14 min on 8 cores | yes |
+| whole3 (3 segments: I 63 us, T 129 us, C 39 us) | whole pair with the readout in d_cosim | about 15 s per simulated us: I segment 16 min, the whole about 60 CPU-min | no (make whole3) |
+| whole_c (2 segments a corner: T 129 us, C 75 us) | the same | about 50 CPU-min a corner | no (make whole_c) |
+| seq (82 us) | whole pair in test mode | about 20 CPU-min a corner | no (make seq) |
+| offset | one column, untrimmed and trimmed runs | about 7 CPU-min a run, 48 runs | no (make offset) |
 
 ## Known limits of this cut
 
