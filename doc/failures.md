@@ -102,6 +102,15 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **vga: gain read inside the strobe tick 10% low.** The comparator's kick-back moves the VGA
   outputs at the strobe; the benches read at the end of W_ref. The kick-back itself is open.
 
+- **I mode: vout saturates at gain 1 near 0.9 V of intensity** (whole3 I segment, tt): the
+  architecture gives intensity a 1.4 V swing, but the VGA's differential output swing at gain 1
+  ends near 0.9 V (after the 160 mV threshold charge), so the 1.0 and 1.3 V exposures read low
+  (888 and 932 mV for 987 and 1238 mV). Events are right. Open: a wider output stage or an I-mode
+  gain of 1/2.
+- **Whole pair: the VGA output stayed flat in I mode** in the first whole-pair run (whole3 I
+  segment, tt, 23 wrong outcomes) - with the bias-line collapse above; after the ext fix the
+  same segment gives the events right.
+
 ## Logic and benches
 
 - **d_cosim ran the readout at twice the clock.** An adc_bridge with separate low and high
