@@ -8,9 +8,10 @@
 #                   whole-pair benches (whole3, whole_c, seq, offset) run from benches/long.toml
 CONFIG  ?= signoff/bectra.toml
 CORNER  ?= tt
-PYTHON  ?= python3
+# the system's Python 3 with Debian's pytest (installed by `make test` when missing)
+PYTHON  ?= /usr/bin/python3
 
-.PHONY: all build demo test pytest signoff scenes clean
+.PHONY: all build demo test pytest pytest-setup signoff scenes clean
 all: build
 
 include mk/*.mk
@@ -25,7 +26,11 @@ demo: build
 scenes:
 	$(PYTHON) benches/scenes.py
 
-pytest:
+pytest-setup:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || \
+	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-pytest >/dev/null; }
+
+pytest: pytest-setup
 	$(PYTHON) -m pytest -q tests
 
 test: build pytest logic-test

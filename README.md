@@ -70,6 +70,7 @@ the review of the plan and the bench covering each finding are in `doc/design_re
 Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT` and the tools below:
 
     make demo     # the whole column pair at typical: I, T and C scenes with the readout logic
+                  # (three ngspice runs in parallel, about an hour of CPU)
     make test     # the project's tests: measurement code (pytest) and the readout's logic bench
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make BENCH` runs one
