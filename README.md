@@ -57,10 +57,12 @@ Every limit is the specification's, locked in `signoff/bectra.limits.toml`, or t
 The whole column pair simulates (every block as transistors, the readout logic in d_cosim), but at
 about 15 s of CPU per simulated microsecond: its scene benches (whole3, whole_c), the sequencer
 check (seq) and the offset bench run by hand from `benches/long.toml`, outside CI, and their rows
-stay pending. whole3's I segment at tt (63 us, `make whole3`, run by hand on this tree) gives 3 wrong outcomes
-of 16 judged: every I-mode event is right and vout follows the intensity within 7 mV up to
-0.7 V, but at gain 1 the VGA's differential output saturates near 0.9 V of intensity, so the 1.0
-and 1.3 V exposures read low. Its T and C segments had not finished when this tree was cut.
+stay pending. whole3 at tt (`make whole3`, run by hand on this tree, schematic): its C segment
+gives 0 wrong outcomes (an edge of 100 mV fires in the right columns, flat pairs read about 10 mV
+and stay quiet); its I segment gives 3 wrong outcomes of 16 judged: every I-mode event is right
+and vout follows the intensity within 7 mV up to 0.7 V, but at gain 1 the VGA's differential
+output saturates near 0.9 V of intensity, so the 1.0 and 1.3 V exposures read low. Its T segment
+had not finished when this tree was cut.
 
 The datasheet is `doc/datasheet.md`; design failures met on the way are in `doc/failures.md`;
 the review of the plan and the bench covering each finding are in `doc/design_review.rst`.

@@ -44,6 +44,7 @@ figure is in the README's table and in `build/signoff/bectra/spec/values.csv` af
 | readout | Icarus bench checks / unknown outputs after reset | 0 failed / 0 | logic |
 | whole pair, I mode | vout/gain + threshold against intensity (0.08 to 0.70 V) | within 7 mV | whole3 I segment (by hand) |
 | whole pair, I mode | vout at gain 1, intensity 0.99 / 1.24 V | 0.89 / 0.93 V (saturated) | whole3 I segment (by hand) |
+| whole pair, C mode | 100 mV edge / flat pair: contrast read at the pixels, events | 100.8 mV, fires / 10 to 11 mV, quiet: 0 wrong outcomes | whole3 C segment (by hand) |
 
 ## CPU time (one thread, this machine)
 
@@ -56,7 +57,7 @@ Measured on this machine (8 cores), one ngspice thread a run, schematic netlists
 | noise, vga_loop, comp, tsrc, tie, pixel_write, ls_rst, clamp, bias_start | block benches | 2 s to 1 min a corner | yes |
 | logic | Icarus bench of the readout | under 1 s | yes |
 | signoff run (all of the above, 4 corners) | | 68 CPU-min, 14 min on 8 cores | yes |
-| whole3 (3 segments: I 63 us, T 129 us, C 39 us) | whole pair with the readout in d_cosim | 15 to 22 s per simulated us in I and T mode (I segment 16 to 23 min); the C segment ran over 30 min for 39 us | no (make whole3) |
+| whole3 (3 segments: I 63 us, T 129 us, C 39 us) | whole pair with the readout in d_cosim | 15 to 22 s per simulated us in I and T mode (I segment 16 to 23 min); the C segment took 40 CPU-min for 39 us (61 s per us) | no (make whole3) |
 | whole_c (2 segments a corner: T 129 us, C 75 us) | the same | about 50 CPU-min a corner | no (make whole_c) |
 | seq (82 us) | whole pair in test mode | about 20 CPU-min a corner | no (make seq) |
 | offset | one column, untrimmed and trimmed runs | about 7 CPU-min a run, 48 runs | no (make offset) |
