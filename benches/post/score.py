@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Score a whole-pair scene: count the wrong outcomes of the column pair.
 
-A scene deck (benches/whole3.sp, benches/whole_c.sp) writes one table with `wrdata` (one time
+Each scene segment of benches/whole.py (whole3, whole_c) writes one table with `wrdata` (one time
 column, named vectors) and names an expectation file.  This script reads both and prints
 
     errors = N          wrong outcomes (the judged figure)

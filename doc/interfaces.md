@@ -59,7 +59,7 @@ min selector of the line voltages, NMOS tail on vn, NMOS output replica -> vmax.
 NMOS loads with a max selector, PMOS tail on vp, PMOS output replica -> vmin. wr: write
 configuration (line b0/b1 load diode-connected, bb0/bb1 the output, pedestal pre-compensation).
 The test row is a pixel's inputs and selects, each input >= 100 unit devices, gates on tstep (line
-b0) and tbase (line bb0), selects tseln / tselpb. vmax and vmin idle at a defined level when their
+b0) and tbase (line bb0), selects tseln / tselpb. vmax and vmin hold their last value when their
 phase is off (the VGA samples them only in their own phase).
 
 `vga`: bottom-plate SC CDS around `ota`; one cmim unit (~25 fF); Cf = 1 unit, Cs = 1, 2, 4, 8 units
