@@ -1,76 +1,18 @@
 `timescale 1ns / 1ps
-// Bectra readout controller: row and column phases for modes I, T, C and the
-// electrical test mode (the test sequencer), from one 4 MHz clock (tick 250 ns).
-//
-// Lineage: "Tri-Mode Smart Vision Sensor With 11-Transistors/Pixel for Wireless
-// Sensor Networks", section III (Fig. 5 operation phases); phase order and
-// slot lengths as in doc/interfaces.md, "Readout phases".
-//
-// Every output is a flip-flop (decoded from the next state and registered), so
-// the level shifters see one clean edge per tick.
-//
-// Modes (input mode[1:0]): 00 I (intensity), 01 T (motion), 10 C (contrast),
-// 11 test.  run: high starts the readout from idle (and keeps I, T, C running
-// frame after frame); low stops it at the end of the current slot.  In test
-// mode a high run starts both ramps once; done stays high until run falls.
-// A change of mode is taken at the end of a slot and counts as an entry
-// (priming restarts).  Any start from idle counts as an entry too.
-//
-// Slots (ticks): T 20, C 16, I 14, test 16.
-//   T   : sel W_sig(3) L_sig(3) write(4) L_ref(3) W_ref(3) strobe reset_PD(2)
-//   C   : sel W_sig(3) L_sig(3) reset(2) L_ref(3) W_ref(3) strobe
-//   I   : sel L_sig(3) reset(2) write(4) W_ref(3) strobe
-//   test: as C, with code k in sel, W_sig, L_sig and code 0, half 0 after.
-// Frames: T and I, rows 0..3 (one slot each); C, row pairs (0,1) then (2,3),
-// both rows of a pair selected and reset together, MOD on for the frame.  After
-// the last slot of an I, T or C frame the readout idles for gap ticks (input
-// gap, 0..255; every control off but mod in C and rst_ab); the benches light
-// the pixels only then (doc/interfaces.md, "Frame timing").  A stop or a change
-// of mode at the frame's end skips the gap.  fstart is high for one tick with
-// the sel tick of the first slot of every frame (in test mode: of each ramp).
-//
-// C-mode row-pair scheme (4 rows): every C frame reads the two fixed pairs
-// (0,1) and (2,3).  The seed paper shifts the skipped pair frame by frame; in
-// a 4-row column the shifted frame could only read (1,2), whose rows were last
-// reset one slot apart (pairs (0,1) and (2,3) reset in different slots), so its
-// two rows would carry unequal exposures and a false contrast of about
-// slot/frame x PD swing (~1 mV at 800 fps).  Fixed pairs keep both rows of
-// every read pair on exactly one frame of exposure.  The (1,2) neighbourhood
-// is therefore not read in this IP; a taller array would add the shifted
-// frame with its own reset schedule.
-//
-// Priming (events of a masked frame are forced to 0 and flagged ev_masked):
-//   T: two frames (the first resets PD, the second stores a full T exposure
-//      in S), events valid from the third frame on;
-//   C: until every row pair has been reset once with MOD on = the first frame;
-//   I: one frame (S takes its first reset level).
-//
-// Events: event_in[1:0] (comparators through ls_dn) are sampled at the clock
-// edge that ends the strobe tick; ev, ev_valid (one tick), ev_masked and
-// ev_row (row, or first row of the pair in C) follow on that edge.
-//
-// Test mode: ramp 1 from the base tap (half = 0), ramp 2 from the half-LSB base
-// (half = 1 in the signal phases only).  One comparison slot per code, codes
-// start_code..31.  A column's first trip code is kept; a ramp stops when both
-// columns tripped, or after code 31, where an untripped column reports 31 and
-// its notrip bit.  Results of ramp 1: trip0, trip1, notrip; of ramp 2: trip0h,
-// trip1h, notriph; done after both.  start_code is for benches (start a ramp
-// near the expected trip to save simulation time); tie it to 0 on the chip.
-// With start_code > 0 a column that trips at once reports start_code, which
-// then means "at or below start_code".
+// Bectra readout controller: pixel, column and test-source controls from one 4 MHz clock.
 module readout (
     input  logic       clk,
     input  logic       rst_n,        // asynchronous, active low
     input  logic [1:0] mode,         // 00 I, 01 T, 10 C, 11 test
     input  logic       run,
     input  logic [1:0] event_in,     // comparator decisions, column 1..0
-    input  logic [4:0] start_code,   // first code of each ramp (benches)
+    input  logic [4:0] start_code,   // first code of each ramp (benches; 0 on the chip)
     input  logic [7:0] gap,          // idle ticks after each I, T or C frame
-    output logic [3:0] rst,          // row reset (ls_rst a)
-    output logic       rst_ab,       // ls_rst ab_sel: RST low level vab (T, C, test)
-    output logic [3:0] sp,           // row S write switch
-    output logic [3:0] seln,         // row NMOS selects
-    output logic [3:0] selp,         // row PMOS selects (active high here)
+    output logic [3:0] rst,
+    output logic       rst_ab,       // RST low level vab (T, C, test)
+    output logic [3:0] sp,
+    output logic [3:0] seln,
+    output logic [3:0] selp,         // active high here
     output logic       mod,
     output logic       phw,
     output logic       phl,
@@ -83,13 +25,13 @@ module readout (
     output logic       az,
     output logic       thp,
     output logic       clk_cmp,
-    output logic [4:0] code,         // tsrc step code
-    output logic       half,         // tsrc half-LSB base
+    output logic [4:0] code,
+    output logic       half,
     output logic       tsrc_en,
     output logic [1:0] ev,
     output logic       ev_valid,
     output logic       ev_masked,
-    output logic [1:0] ev_row,
+    output logic [1:0] ev_row,       // row read, or the first row of the pair in C
     output logic [4:0] trip0,
     output logic [4:0] trip1,
     output logic [1:0] notrip,
@@ -97,49 +39,55 @@ module readout (
     output logic [4:0] trip1h,
     output logic [1:0] notriph,
     output logic       done,
-    output logic       fstart,       // one tick at the first slot of a frame (or ramp)
-    output logic [1:0] pe            // ext line-pair enables: pe[0] b0/bb0, pe[1] b1/bb1
+    output logic       fstart,       // first slot of a frame or a ramp
+    output logic [1:0] pe            // line-pair enables: pe[0] b0/bb0, pe[1] b1/bb1
 );
+
+  // ---- phase lengths (ticks of 250 ns)
+  localparam int N_SEL = 1;
+  localparam int N_W = 4;        // W_sig, W_ref: the extractor settles to 0.5 mV in 0.8 us at ss
+  localparam int N_L = 4;        // L_sig, L_ref: 0.98 us at ss_hot
+  localparam int N_L_I = 5;      // I-mode L_sig: vp may fall from vdd to a bright row's level
+  localparam int N_RST = 2;      // reset (C, I, test); two ticks at least for the split falls
+  localparam int N_WR = 8;       // write S := PD (T, I); SP opens one tick before wr ends
+  localparam int N_STB = 1;
+  localparam int N_RPD = 2;      // reset PD after the strobe (T)
+  localparam int N_AZ_PRIME = 10;  // auto-zero pulses on entry, one tick on and one off
+
+  localparam int SLOT_T = N_SEL + 2 * N_W + 2 * N_L + N_WR + N_STB + N_RPD;
+  localparam int SLOT_C = N_SEL + 2 * N_W + 2 * N_L + N_RST + N_STB;
+  localparam int SLOT_I = N_SEL + N_L_I + N_RST + N_WR + N_W + N_STB;
+  localparam int N_PRIME_TICKS = 2 * N_AZ_PRIME;
 
   localparam logic [1:0] M_I = 2'b00, M_T = 2'b01, M_C = 2'b10, M_X = 2'b11;
 
-  typedef enum logic [1:0] {S_IDLE, S_RUN, S_DONE, S_GAP} st_t;
+  typedef enum logic [2:0] {S_IDLE, S_PRIME, S_RUN, S_GAP, S_DONE} st_t;
   typedef enum logic [3:0] {
     P_NONE, P_SEL, P_WSIG, P_LSIG, P_WRITE, P_RESET, P_LREF, P_WREF, P_STROBE, P_RSTPD
   } ph_t;
 
-  // Phase lengths in ticks.  The W and L phases and the write are set by the
-  // extractor's settling with the line, vn and vp swings (ext bench tie:
-  // 1.2-1.4 us a phase, about 2 us for the write at every corner).
-  localparam int NSEL = 1, NW = 6, NL = 6, NWR = 10, NRS = 2, NSTB = 1, NQ = 2;
-  localparam logic [5:0] T_LAST = NSEL + 2 * NW + 2 * NL + NWR + NSTB + NQ - 1;  // 37
-  localparam logic [5:0] I_LAST = NSEL + NL + NRS + NWR + NW + NSTB - 1;          // 25
-  localparam logic [5:0] C_LAST = NSEL + 2 * NW + 2 * NL + NRS + NSTB - 1;        // 27
+  // phase ends, counted from the sel tick
+  localparam int TW1 = N_SEL + N_W, TL1 = TW1 + N_L, TWR = TL1 + N_WR,
+                 TL2 = TWR + N_L, TW2 = TL2 + N_W, TK = TW2 + N_STB;
+  localparam int IL1 = N_SEL + N_L_I, IRS = IL1 + N_RST, IWR = IRS + N_WR,
+                 IW2 = IWR + N_W;
+  localparam int CW1 = N_SEL + N_W, CL1 = CW1 + N_L, CRS = CL1 + N_RST,
+                 CL2 = CRS + N_L, CW2 = CL2 + N_W;
 
-  // Last tick of a slot.
-  function automatic logic [5:0] slot_last(input logic [1:0] m);
-    case (m)
-      M_T:     slot_last = T_LAST;
-      M_I:     slot_last = I_LAST;
-      default: slot_last = C_LAST;  // C and test
+  function automatic logic [5:0] slot_last(input logic [1:0] mm);
+    case (mm)
+      M_T:     slot_last = 6'(SLOT_T - 1);
+      M_I:     slot_last = 6'(SLOT_I - 1);
+      default: slot_last = 6'(SLOT_C - 1);
     endcase
   endfunction
 
-  // Phase of tick t in a slot of mode m (doc/interfaces.md, readout phases).
-  //   T   : sel W_sig L_sig write L_ref W_ref strobe reset_PD
-  //   I   : sel L_sig reset write W_ref strobe (side B: cb in L_sig, cx in W_ref)
-  //   C, test: sel W_sig L_sig reset L_ref W_ref strobe
-  // phase ends (exclusive), tick counted from the sel tick
-  localparam int TW1 = NSEL + NW, TL1 = TW1 + NL, TWR = TL1 + NWR, TL2 = TWR + NL,  // T
-                 TW2 = TL2 + NW, TK = TW2 + NSTB;
-  localparam int IL1 = NSEL + NL, IRS = IL1 + NRS, IWR = IRS + NWR, IW2 = IWR + NW;  // I
-  localparam int CW1 = NSEL + NW, CL1 = CW1 + NL, CRS = CL1 + NRS, CL2 = CRS + NL,   // C, test
-                 CW2 = CL2 + NW;
-  function automatic ph_t phase_of(input logic [1:0] m, input logic [5:0] t);
+  // The I-mode sel tick is the slot for a vp preset (V1); no control is assigned to it yet.
+  function automatic ph_t phase_of(input logic [1:0] mm, input logic [5:0] t);
     phase_of = P_NONE;
-    case (m)
+    case (mm)
       M_T: begin
-        if (t < NSEL) phase_of = P_SEL;
+        if (t < N_SEL) phase_of = P_SEL;
         else if (t < TW1) phase_of = P_WSIG;
         else if (t < TL1) phase_of = P_LSIG;
         else if (t < TWR) phase_of = P_WRITE;
@@ -149,7 +97,7 @@ module readout (
         else phase_of = P_RSTPD;
       end
       M_I: begin
-        if (t < NSEL) phase_of = P_SEL;
+        if (t < N_SEL) phase_of = P_SEL;
         else if (t < IL1) phase_of = P_LSIG;
         else if (t < IRS) phase_of = P_RESET;
         else if (t < IWR) phase_of = P_WRITE;
@@ -157,7 +105,7 @@ module readout (
         else phase_of = P_STROBE;
       end
       default: begin
-        if (t < NSEL) phase_of = P_SEL;
+        if (t < N_SEL) phase_of = P_SEL;
         else if (t < CW1) phase_of = P_WSIG;
         else if (t < CL1) phase_of = P_LSIG;
         else if (t < CRS) phase_of = P_RESET;
@@ -168,58 +116,110 @@ module readout (
     endcase
   endfunction
 
-  // Last tick of the L_sig phase: side B's sampling switch (cb) opens one tick before the
-  // auto-zero (az) ends, so that its switch charge is taken while the summing nodes are
-  // still held and cancels between the signal and reference reads (vga bench).
-  function automatic logic lsig_last(input logic [1:0] m, input logic [5:0] t);
-    case (m)
-      M_T:     lsig_last = (t == TL1 - 1);
-      M_I:     lsig_last = (t == IL1 - 1);
-      default: lsig_last = (t == CL1 - 1);
+  // The tick after L_sig: az stays high one tick longer than cb, so that cb's switch charge
+  // is taken while the summing nodes are still held.
+  function automatic logic az_tail(input logic [1:0] mm, input logic [5:0] t);
+    case (mm)
+      M_T:     az_tail = (t == 6'(TL1));
+      M_I:     az_tail = (t == 6'(IL1));
+      default: az_tail = (t == 6'(CL1));
     endcase
   endfunction
 
-  // ---- state ---------------------------------------------------------------
+  // The last tick of a reset phase: only the second group of rows is still in reset.
+  function automatic logic reset_last(input logic [1:0] mm, input logic [5:0] t);
+    reset_last = (mm == M_I) ? (t == 6'(IRS - 1)) : (t == 6'(CRS - 1));
+  endfunction
+
+  // Last tick of the write: SP is open, so its turn-off charge is taken back by the buffer.
+  function automatic logic write_last(input logic [1:0] mm, input logic [5:0] t);
+    write_last = (mm == M_I) ? (t == 6'(IWR - 1)) : (t == 6'(TWR - 1));
+  endfunction
+
+  // Rows read in a slot: T and I one row; C pairing A (0,1) (2,3), pairing B (1,2).
+  function automatic logic [3:0] read_rows(input logic [1:0] mm, input logic pb,
+                                           input logic [1:0] r);
+    if (mm == M_X) read_rows = 4'b0000;
+    else if (mm != M_C) read_rows = 4'b0001 << r;
+    else if (pb) read_rows = 4'b0110;
+    else read_rows = r[0] ? 4'b1100 : 4'b0011;
+  endfunction
+
+  // C-mode reset groups. Every slot resets its own pair for the reference read, and each
+  // pair of the next frame's pairing is reset, its two rows falling together, in the slot
+  // where the later of its rows was read: (1,2) after (2,3) in A, (0,1) and (2,3) in B.
+  // The first group falls after the first reset tick, the second at the phase's end, so
+  // that at most two RST lines fall onto vab on one edge.
+  function automatic logic [3:0] rst_first(input logic pb, input logic [1:0] r);
+    if (pb) rst_first = 4'b0011;
+    else rst_first = r[0] ? 4'b0110 : 4'b0011;
+  endfunction
+  function automatic logic [3:0] rst_second(input logic pb, input logic [1:0] r);
+    if (pb) rst_second = 4'b1100;
+    else rst_second = r[0] ? 4'b1000 : 4'b0000;
+  endfunction
+
+  function automatic logic [1:0] mask_frames(input logic [1:0] mm);
+    case (mm)
+      M_T:     mask_frames = 2'd2;
+      M_X:     mask_frames = 2'd0;
+      default: mask_frames = 2'd1;
+    endcase
+  endfunction
+
+  // ---- state
   st_t        st, n_st;
-  logic [1:0] m, n_m;          // latched mode
-  logic [5:0] tick, n_tick;
-  logic [1:0] row, n_row;      // row (T, I) or pair index (C, bit 0)
+  logic [1:0] m, n_m;
+  logic [5:0] tick, n_tick;    // slot tick, or burst tick in S_PRIME
+  logic [1:0] row, n_row;      // row (T, I) or slot of the frame (C)
+  logic       pb, n_pb;        // C pairing: 0 A, 1 B
   logic [1:0] prime, n_prime;  // frames still masked
-  logic       ramp, n_ramp;    // 0: base ramp, 1: half-LSB ramp
-  logic [4:0] k, n_k;          // test code
+  logic       ramp, n_ramp;    // 0 base ramp, 1 half-LSB ramp
+  logic [4:0] k, n_k;
   logic [1:0] tripped, n_tripped;
   logic [4:0] n_trip0, n_trip1, n_trip0h, n_trip1h;
   logic [1:0] n_notrip, n_notriph;
   logic       n_done;
-  logic [7:0] gcnt, n_gcnt;    // gap ticks left
+  logic [7:0] gcnt, n_gcnt;
   logic       n_fstart;
   logic [1:0] n_ev, n_ev_row;
   logic       n_ev_valid, n_ev_masked;
 
   ph_t        ph;
-  logic       last;
+  logic       last, frame_end, entry;
   logic [1:0] hit, t_after;
 
   always_comb begin
-    n_st = st; n_m = m; n_tick = tick; n_row = row; n_prime = prime;
+    n_st = st; n_m = m; n_tick = tick; n_row = row; n_pb = pb; n_prime = prime;
     n_ramp = ramp; n_k = k; n_tripped = tripped;
     n_trip0 = trip0; n_trip1 = trip1; n_trip0h = trip0h; n_trip1h = trip1h;
     n_notrip = notrip; n_notriph = notriph; n_done = done;
     n_gcnt = gcnt; n_fstart = 1'b0;
     n_ev = 2'b00; n_ev_valid = 1'b0; n_ev_masked = 1'b0; n_ev_row = ev_row;
+    entry = 1'b0;
     ph = phase_of(m, tick);
     last = (tick == slot_last(m));
+    frame_end = (m == M_C) ? (pb || row[0]) : (row == 2'd3);
     hit = event_in & ~tripped;
     t_after = tripped | event_in;
 
     case (st)
+      S_PRIME: begin
+        if (tick != 6'(N_PRIME_TICKS - 1)) n_tick = tick + 6'd1;
+        else if (!run) n_st = S_IDLE;
+        else if (mode != m) entry = 1'b1;
+        else begin
+          n_st = S_RUN; n_tick = '0; n_fstart = 1'b1;
+        end
+      end
+
       S_RUN: begin
-        // ---- events and trips, at the edge that ends the strobe tick ----
+        // ---- events and trips, at the edge that ends the strobe tick
         if (ph == P_STROBE) begin
           n_ev_valid = 1'b1;
           n_ev_masked = (prime != 2'd0);
           n_ev = event_in & {2{prime == 2'd0}};
-          n_ev_row = (m == M_C) ? {row[0], 1'b0} : row;
+          n_ev_row = (m != M_C) ? row : pb ? 2'd1 : {row[0], 1'b0};
           if (m == M_X) begin
             if (!ramp) begin
               if (hit[0]) n_trip0 = k;
@@ -231,105 +231,103 @@ module readout (
             n_tripped = t_after;
           end
         end
-        // ---- end of slot ----
+
+        // ---- end of a slot
         if (!last) begin
           n_tick = tick + 6'd1;
-        end else begin
-          n_tick = 6'd0;
-          if (!run) begin
-            n_st = S_IDLE;
-          end else if (mode != m) begin
-            n_st = S_RUN; n_m = mode; n_row = 2'd0; n_fstart = 1'b1;
-            n_prime = (mode == M_T) ? 2'd2 : (mode == M_X) ? 2'd0 : 2'd1;
-            n_ramp = 1'b0; n_k = start_code; n_tripped = 2'b00;
-            if (mode == M_X) begin
-              n_trip0 = 5'd0; n_trip1 = 5'd0; n_trip0h = 5'd0; n_trip1h = 5'd0;
-              n_notrip = 2'b00; n_notriph = 2'b00; n_done = 1'b0;
-            end
-          end else if (m == M_X) begin
-            if ((t_after == 2'b11) || (k == 5'd31)) begin
-              // end of a ramp: untripped columns report 31 and no-trip
-              if (!ramp) begin
-                if (!t_after[0]) begin n_trip0 = 5'd31; n_notrip[0] = 1'b1; end
-                if (!t_after[1]) begin n_trip1 = 5'd31; n_notrip[1] = 1'b1; end
-                n_ramp = 1'b1; n_k = start_code; n_tripped = 2'b00; n_fstart = 1'b1;
-              end else begin
-                if (!t_after[0]) begin n_trip0h = 5'd31; n_notriph[0] = 1'b1; end
-                if (!t_after[1]) begin n_trip1h = 5'd31; n_notriph[1] = 1'b1; end
-                n_st = S_DONE; n_done = 1'b1;
-              end
+        end else if (!run) begin
+          n_st = S_IDLE; n_tick = '0;
+        end else if (mode != m) begin
+          entry = 1'b1;
+        end else if (m == M_X) begin
+          n_tick = '0;
+          if ((t_after == 2'b11) || (k == 5'd31)) begin
+            // end of a ramp: an untripped column reports 31 and its no-trip bit
+            if (!ramp) begin
+              if (!t_after[0]) begin n_trip0 = 5'd31; n_notrip[0] = 1'b1; end
+              if (!t_after[1]) begin n_trip1 = 5'd31; n_notrip[1] = 1'b1; end
+              n_ramp = 1'b1; n_k = start_code; n_tripped = 2'b00; n_fstart = 1'b1;
             end else begin
-              n_k = k + 5'd1;
+              if (!t_after[0]) begin n_trip0h = 5'd31; n_notriph[0] = 1'b1; end
+              if (!t_after[1]) begin n_trip1h = 5'd31; n_notriph[1] = 1'b1; end
+              n_st = S_DONE; n_done = 1'b1;
             end
           end else begin
-            // next row (T, I) or pair (C); a frame ends after the last one
-            if ((m == M_C) ? row[0] : (row == 2'd3)) begin
-              n_row = 2'd0;
-              if (prime != 2'd0) n_prime = prime - 2'd1;
-              if (gap != 8'd0) begin
-                n_st = S_GAP; n_gcnt = gap - 8'd1;
-              end else begin
-                n_fstart = 1'b1;
-              end
-            end else begin
-              n_row = row + 2'd1;
-            end
+            n_k = k + 5'd1;
           end
-        end
-      end
-      S_GAP: begin
-        // idle ticks after a frame (the bench lights the pixels here)
-        if (gcnt != 8'd0) begin
-          n_gcnt = gcnt - 8'd1;
-        end else if (!run) begin
-          n_st = S_IDLE;
         end else begin
-          n_st = S_RUN; n_tick = 6'd0; n_row = 2'd0; n_fstart = 1'b1;
-          if (mode != m) begin
-            n_m = mode;
-            n_prime = (mode == M_T) ? 2'd2 : (mode == M_X) ? 2'd0 : 2'd1;
-            n_ramp = 1'b0; n_k = start_code; n_tripped = 2'b00;
-            if (mode == M_X) begin
-              n_trip0 = 5'd0; n_trip1 = 5'd0; n_trip0h = 5'd0; n_trip1h = 5'd0;
-              n_notrip = 2'b00; n_notriph = 2'b00; n_done = 1'b0;
+          n_tick = '0;
+          if (frame_end) begin
+            n_row = '0;
+            if (m == M_C) n_pb = !pb;
+            if (prime != 2'd0) n_prime = prime - 2'd1;
+            if (gap != 8'd0) begin
+              n_st = S_GAP; n_gcnt = gap - 8'd1;
+            end else begin
+              n_fstart = 1'b1;
             end
+          end else begin
+            n_row = row + 2'd1;
           end
         end
       end
-      default: begin  // S_IDLE, S_DONE
-        if (run && ((st == S_IDLE) || (mode != M_X))) begin
-          n_st = S_RUN; n_m = mode; n_tick = 6'd0; n_row = 2'd0; n_fstart = 1'b1;
-          n_prime = (mode == M_T) ? 2'd2 : (mode == M_X) ? 2'd0 : 2'd1;
-          n_ramp = 1'b0; n_k = start_code; n_tripped = 2'b00;
-          if (mode == M_X) begin
-            n_trip0 = 5'd0; n_trip1 = 5'd0; n_trip0h = 5'd0; n_trip1h = 5'd0;
-            n_notrip = 2'b00; n_notriph = 2'b00; n_done = 1'b0;
-          end
-        end else if (!run && st == S_DONE) begin
-          n_st = S_IDLE;   // results and done held until the next start
+
+      S_GAP: begin
+        if (gcnt != 8'd0) n_gcnt = gcnt - 8'd1;
+        else if (!run) n_st = S_IDLE;
+        else if (mode != m) entry = 1'b1;
+        else begin
+          n_st = S_RUN; n_tick = '0; n_fstart = 1'b1;
         end
+      end
+
+      default: begin  // S_IDLE, S_DONE
+        if (run && ((st == S_IDLE) || (mode != M_X))) entry = 1'b1;
+        else if (!run && st == S_DONE) n_st = S_IDLE;  // results held until the next start
       end
     endcase
+
+    // entry into a mode (a start, or a change of mode): the auto-zero burst, then the first slot
+    if (entry) begin
+      n_st = S_PRIME; n_m = mode; n_tick = '0; n_row = '0; n_pb = 1'b0;
+      n_prime = mask_frames(mode);
+      n_ramp = 1'b0; n_k = start_code; n_tripped = 2'b00;
+      if (mode == M_X) begin
+        n_trip0 = '0; n_trip1 = '0; n_trip0h = '0; n_trip1h = '0;
+        n_notrip = '0; n_notriph = '0; n_done = 1'b0;
+      end
+    end
   end
 
-  // ---- output decode from the next state ------------------------------------
+  // ---- outputs, decoded from the next state and registered
   ph_t        nph;
-  logic       act, pix, sel_on, sig;
-  logic [3:0] rows;
+  logic       act, pix, sig, w_on, l_on, rs_on, az_run;
+  logic [3:0] rows, rrows;
   always_comb begin
     act = (n_st == S_RUN);
     if (act) nph = phase_of(n_m, n_tick);
     else nph = P_NONE;
     pix = (n_m != M_X);
-    sel_on = (nph != P_NONE) && (nph != P_RSTPD);
     sig = (nph == P_SEL) || (nph == P_WSIG) || (nph == P_LSIG);
-    if (n_m == M_C) rows = n_row[0] ? 4'b1100 : 4'b0011;
-    else rows = 4'b0001 << n_row;
+    w_on = (nph == P_WSIG) || (nph == P_WREF);
+    l_on = (nph == P_LSIG) || (nph == P_LREF);
+    rows = read_rows(n_m, n_pb, n_row);
+    az_run = act && ((nph == P_WSIG) || (nph == P_LSIG) || az_tail(n_m, n_tick));
+    rs_on = pix && (nph == P_RESET);
+    if (rs_on && n_m == M_C)
+      rrows = reset_last(n_m, n_tick) ? rst_second(n_pb, n_row)
+                                      : (rst_first(n_pb, n_row) | rst_second(n_pb, n_row));
+    else if (rs_on && n_m == M_I)
+      rrows = reset_last(n_m, n_tick) ? 4'b0000 : rows;
+    else if (pix && nph == P_RSTPD)
+      rrows = rows;
+    else
+      rrows = 4'b0000;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st <= S_IDLE; m <= M_I; tick <= '0; row <= '0; prime <= '0; ramp <= 1'b0;
+      st <= S_IDLE; m <= M_I; tick <= '0; row <= '0; pb <= 1'b0; prime <= '0; ramp <= 1'b0;
       k <= '0; tripped <= '0;
       trip0 <= '0; trip1 <= '0; trip0h <= '0; trip1h <= '0;
       notrip <= '0; notriph <= '0; done <= 1'b0;
@@ -340,42 +338,41 @@ module readout (
       ca <= 1'b0; cb <= 1'b0; cx <= 1'b0; az <= 1'b0; thp <= 1'b0; clk_cmp <= 1'b0;
       code <= '0; half <= 1'b0; tsrc_en <= 1'b0;
     end else begin
-      st <= n_st; m <= n_m; tick <= n_tick; row <= n_row; prime <= n_prime;
+      st <= n_st; m <= n_m; tick <= n_tick; row <= n_row; pb <= n_pb; prime <= n_prime;
       ramp <= n_ramp; k <= n_k; tripped <= n_tripped;
       trip0 <= n_trip0; trip1 <= n_trip1; trip0h <= n_trip0h; trip1h <= n_trip1h;
       notrip <= n_notrip; notriph <= n_notriph; done <= n_done;
       ev <= n_ev; ev_valid <= n_ev_valid; ev_masked <= n_ev_masked; ev_row <= n_ev_row;
       gcnt <= n_gcnt; fstart <= n_fstart;
-      // rows: reset in C/I reset phase, T reset-PD phase; selects sel..strobe
-      rst <= (pix && (nph == P_RESET || nph == P_RSTPD)) ? rows : 4'b0000;
+
+      // rows: selects gated by phase (NMOS in W and the write, PMOS in L)
+      rst <= rrows;
       rst_ab <= (n_m != M_I);
-      sp <= (pix && nph == P_WRITE) ? rows : 4'b0000;
-      seln <= (pix && sel_on) ? rows : 4'b0000;
-      selp <= (pix && sel_on) ? rows : 4'b0000;
-      mod <= (act || n_st == S_GAP) && (n_m == M_C);  // held through the gap
-      // column phases
-      phw <= (nph == P_WSIG) || (nph == P_WREF) || (nph == P_WRITE);
-      phl <= (nph == P_LSIG) || (nph == P_LREF);
+      sp <= (pix && nph == P_WRITE && !write_last(n_m, n_tick)) ? rows : 4'b0000;
+      seln <= (pix && (w_on || nph == P_WRITE)) ? rows : 4'b0000;
+      selp <= (pix && l_on) ? rows : 4'b0000;
+      mod <= (n_st == S_PRIME || act || n_st == S_GAP) && (n_m == M_C);
+
+      // column
+      phw <= w_on || (nph == P_WRITE);
+      phl <= l_on;
       wr <= (nph == P_WRITE);
-      // VGA: side A samples vmax (ca), side B vmin (cb); in I mode side B samples vmin_sig
-      // (cb) and takes vmax_ref through cx, so its transfer is alpha * (vmax_ref - vmin_sig).
-      // thp holds the threshold and trim plates through the strobe.
-      ca <= (n_m != M_I) && ((nph == P_WSIG) || (nph == P_WREF));
-      cb <= (nph == P_LREF) || (nph == P_LSIG && !lsig_last(n_m, n_tick));
+      // I mode: side B samples vmin_sig (cb) and vmax_ref (cx)
+      ca <= (n_m != M_I) && w_on;
+      cb <= l_on;
       cx <= (nph == P_WREF) && (n_m == M_I);
-      az <= (nph == P_WSIG) || (nph == P_LSIG);
+      az <= az_run || ((n_st == S_PRIME) && !n_tick[0]);
       thp <= (nph == P_WREF) || (nph == P_STROBE);
       clk_cmp <= (nph == P_STROBE);
+      pe[0] <= act && (nph != P_RSTPD) && (!pix || rows[0] || rows[2]);
+      pe[1] <= act && (nph != P_RSTPD) && pix && (rows[1] || rows[3]);
+
       // test row and test source
-      // line pairs that hold a selected row (the test row sits on b0/bb0); a pair with no
-      // selected row has no sink or source and must stay out of the extractor's selectors
-      pe[0] <= sel_on && (!pix || rows[0] || rows[2]);
-      pe[1] <= sel_on && pix && (rows[1] || rows[3]);
-      tseln <= !pix && sel_on;
-      tselp <= !pix && sel_on;
-      code <= (!pix && sig) ? n_k : 5'd0;
-      half <= !pix && sig && n_ramp;
-      tsrc_en <= act && !pix;
+      tseln <= !pix && w_on;
+      tselp <= !pix && l_on;
+      code <= (!pix && act && sig) ? n_k : 5'd0;
+      half <= !pix && act && sig && n_ramp;
+      tsrc_en <= (act || n_st == S_PRIME) && !pix;
     end
   end
 
