@@ -19,12 +19,12 @@ rab abs absel 1k
 xd a absel rst vab vddl vdd 0 ls_rst
 vrs vrs0 0 1.6
 rrs vrs0 vrst 1k
-* pixels: selects off (seln 0, selpb vdd), vn at vdd and vp at 0 (column idle), SP off
-xa pda pdra ba bba vdd 0 rst 0 0 0 vdd vrst vdd 0 pixel
-xb pdb pdrb bb2 bbb vdd 0 rst 0 0 0 vdd vrst vdd 0 pixel
-xc pdc pdrc bc bbc vdd 0 rst 0 0 0 vdd vrst vdd 0 pixel
+* pixels: selects off (seln 0, selpb vdd), vn at vss and vp at vdd (column idle), SP off
+xa pda pdra ba bba 0 vdd rst 0 0 0 vdd vrst vdd 0 pixel
+xb pdb pdrb bb2 bbb 0 vdd rst 0 0 0 vdd vrst vdd 0 pixel
+xc pdc pdrc bc bbc 0 vdd rst 0 0 0 vdd vrst vdd 0 pixel
 * xa's left neighbour: its S joins pda through its MOD (gate at vdd in C mode)
-xn pdn pda bn bbn vdd 0 0 0 vdd 0 vdd vrst vdd 0 pixel
+xn pdn pda bn bbn 0 vdd 0 0 vdd 0 vdd vrst vdd 0 pixel
 vpn pdn 0 1.4
 xpa pda 0 photodiode iph=30p
 xpb pdb 0 photodiode iph=30p

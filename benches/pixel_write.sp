@@ -1,15 +1,13 @@
 * pixel_write - active write S := PD through the W path (write configuration of ext)
 * Row 0 pixel on b0/bb0 (selected), row 1 pixel on b1/bb1 (deselected), rows124 load.
 * 0-0.5 us: RST sets PD to 1.30 V (vrst source 1.30 V), MOD sets S_old = 1.60 V from pdr;
-* then PD and S float.  0.6-1.35 us: an L phase (as L_sig before the write in T mode), so
-* the lines start from their L levels.  1.4-3.9 us: wr + phw + sp (10 ticks: the phase
-* table's 4 are not enough for this ext yet, see write_settle_us); SP falls at 3.9 us, wr
-* and phw at 3.95 us.  Controls through 1 kohm with 2 ns edges.
+* then PD and S float.  0.6-1.85 us: an L phase of 5 ticks (L_sig before the write in T mode,
+* selpb on), so the lines start from their L levels.  1.85-3.85 us: the write of 8 ticks (wr,
+* phw, seln), SP on for the first 7; controls through 1 kohm with 2 ns edges.
 * Figures: write_err_mv = S - PD just before SP opens (buffer offset incl. the intended
-* pre-compensation, and settling); eps_mv = S - PD after SP has opened (signed pedestal,
-* F17), read 45 ns after SP's edge while vn is still at its write level (vn's swing to
-* vdd at the end of the phase kicks PD and S through the input gates, alike for the later
-* reads); write_settle_us = time from the write start to S within 1 mV of its pre-SP value.
+* pre-compensation, and settling); eps_mv = S - PD 45 ns after SP has opened, still in the
+* write configuration (signed pedestal, F17); write_settle_us = time from the write start to S
+* within 1 mV of its pre-SP value.
 .include benches/lib/rows124.sp
 .include benches/lib/photodiode.sp
 * supply ramps up in the first 0.3 us (a DC operating point of this deck does not always
@@ -33,11 +31,11 @@ rpdr1 pdr1s pdr1 10k
 * controls
 vrst rsts 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 vmod mods 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
-vsp  sps  0 pwl(0 0 1.4u 0 1.402u {vdd} 3.9u {vdd} 3.902u 0)
-vwr  wrs  0 pwl(0 0 1.4u 0 1.402u {vdd} 3.95u {vdd} 3.952u 0)
-vwrb wrbs 0 pwl(0 {vdd} 1.4u {vdd} 1.402u 0 3.95u 0 3.952u {vdd})
-vphl phls 0 pwl(0 0 0.6u 0 0.602u {vdd} 1.35u {vdd} 1.352u 0)
-vphlb phlbs 0 pwl(0 {vdd} 0.6u {vdd} 0.602u 0 1.35u 0 1.352u {vdd})
+vsp  sps  0 pwl(0 0 1.85u 0 1.852u {vdd} 3.6u {vdd} 3.602u 0)
+vwr  wrs  0 pwl(0 0 1.85u 0 1.852u {vdd} 3.85u {vdd} 3.852u 0)
+vwrb wrbs 0 pwl(0 {vdd} 1.85u {vdd} 1.852u 0 3.85u 0 3.852u {vdd})
+vphl phls 0 pwl(0 0 0.6u 0 0.602u {vdd} 1.85u {vdd} 1.852u 0)
+vphlb phlbs 0 pwl(0 {vdd} 0.6u {vdd} 0.602u 0 1.85u 0 1.852u {vdd})
 rphl phls phl 1k
 rphlb phlbs phlb 1k
 rrst rsts rst0 1k
@@ -45,11 +43,13 @@ rmod mods mod0 1k
 rsp  sps  sp0 1k
 rwr  wrs  wr 1k
 rwrb wrbs wrb 1k
-* phw follows wr
+* phw and row 0's seln follow wr, its selpb follows phlb
 rphw wrs phw 1k
 rphwb wrbs phwb 1k
+rsn0 wrs seln0 1k
+rsp0 phlbs selpb0 1k
 * the column
-xp0 pd0 pdr0 b0 bb0 vn vp rst0 sp0 mod0 vdd vss vrst vdd vss pixel
+xp0 pd0 pdr0 b0 bb0 vn vp rst0 sp0 mod0 seln0 selpb0 vrst vdd vss pixel
 xp1 pd1 pdr1 b1 bb1 vn vp vss vss vss vss vdd vrst vdd vss pixel
 xrows b0 bb0 b1 bb1 vn vp vdd vss rows124
 * (rows124 also loads vn and vp with the other rows' 248 input sources and wire)
@@ -59,20 +59,20 @@ rtap2 tap tbase 1k
 xext b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb vss vdd tstep tbase vbn vbp vdd vss vss vdd vdd vss ext
 xcmax vmax vss cap_cmim w=11.5u l=11.5u
 xcmin vmin vss cap_cmim w=11.5u l=11.5u
-.save v(xp0.s) v(pd0) v(b0) v(bb0) v(vn)
-.tran 1n 4.3u
+.save v(xp0.s) v(pd0)
+.tran 1n 4.2u
 .control
 set num_threads=1
 run
 rusage cputime
 linearize v(xp0.s) v(pd0)
-let i1 = floor(3.895u/1n + 0.5)
-let i2 = floor(3.945u/1n + 0.5)
+let i1 = floor(3.595u/1n + 0.5)
+let i2 = floor(3.645u/1n + 0.5)
 let spre = v(xp0.s)[i1]
 let sfin = v(xp0.s)[i2]
 let write_err_mv = (spre - v(pd0)[i1])*1000
 let eps_mv = (sfin - v(pd0)[i2])*1000
-let e = (abs(v(xp0.s) - spre) gt 1m) * (time gt 1.4u) * (time lt 3.895u) * (time - 1.4u)
+let e = (abs(v(xp0.s) - spre) gt 1m) * (time gt 1.85u) * (time lt 3.595u) * (time - 1.85u)
 let write_settle_us = vecmax(e)*1e6
 echo "write_err_mv = $&write_err_mv"
 echo "eps_mv = $&eps_mv"

@@ -1,92 +1,57 @@
-* ext - Bectra column current-mode maximum / minimum extractor (one column), sg13_hv.
-* After "Tri-Mode Smart Vision Sensor With 11-Transistors/Pixel for Wireless Sensor
-* Networks", sec. III, Fig. 3(b): common-source inputs in the pixels, one branch line per
-* input, a current-source load per line whose common gate is driven by a selector of the
-* line voltages (the winning line becomes the mirror's diode, the others leave), and an
-* output replica of the pixel input that carries the winner's copied current, so that its
-* gate is the winner's gate (error from channel-length modulation only, eq. (2)).
-*
-* W phase (phw): PMOS loads on b0 bb0 b1 bb1, common gate gcp from a min selector (PMOS
-*   source followers, gate = line, common source gcp, pulled up by one unit): the line with
-*   the largest current is the lowest, and with its follower forms the diode; NMOS tail on
-*   vn; NMOS replica (pixel input size) -> vmax.  vp is held at ~1.7 V by a sinking
-*   follower, so a losing line that rises is caught by its pixel's PMOS input instead of
-*   charging a floating vp (which would then feed the winning line).
-* L phase (phl): mirror image: NMOS loads, max selector of NMOS followers into gcn pulled
-*   down by one unit, PMOS tail on vp, PMOS replica -> vmin; vn is held at ~1.5 V.
-* wr (with phw): write configuration, S := PD (F2).  The followers of bb0/bb1 are cut, so
-*   only the b line with the selected pixel's PD input drives gcp: b is the diode (through
-*   its follower), bb the output; the PD/S input pair of the selected pixel and the PMOS
-*   loads form a unity-gain buffer that drives S through SP.  Wide weak-inversion loads
-*   join in wr (mirror pole above the loop's unity gain); S settles above PD by about what
-*   SP's turn-off injection takes back (pedestal pre-compensation, F17).
-* Test row: a pixel's 8 input/select devices on b0/bb0, each input built from 100
-*   pixel-sized units: drawn as 10 parallel devices of 10 x the unit length (a series
-*   string of 10 units with one gate), each a separate instance so that each has its own
-*   mismatch draw.  Gates tstep (b0 side) and tbase (bb0 side), selects tseln / tselpb.
-* Idle: vmax and vmin hold, gcp at vdd, gcn at vss, vn parked ~1.5 V, vp ~1.7 V; no static
-* current.
-* Pair enables pe0/pe0b (lines b0/bb0) and pe1/pe1b (b1/bb1), from the readout:
-*   a pair with no selected row has no sink or source; its selector inputs must be cut or
-*   it wins every W (it sits lowest) and every L phase, and in wr its b line would be the
-*   diode.  pe = the pair holds a selected row (T, I: the row's parity; C: both; test: pair 0,
-*   where the test row sits).
-* Currents: tail 4 units (2 uA at tt) per phase, selector 1 unit (0.5 uA); a losing line
-*   sinks at most the winner's current (~1 uA) through its pixel's opposite input: ~3.5 uA
-*   in a T-mode phase, ~4.5 uA in C mode (four lines).
+* ext - column current-mode max / min extractor, after "Tri-Mode Smart Vision Sensor With
+* 11-Transistors/Pixel for Wireless Sensor Networks", section III, Fig. 3(b)
 .subckt ext b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb tseln tselpb tstep tbase
 + vbn vbp pe0 pe0b pe1 pe1b vdd vss
 
-* ---------------- W phase -----------------------------------------------------------
-* NMOS tail on vn: 4 units on vbn (2 uA), switched by phw; the winner and the replica
-* share it (1 uA each for a clear winner).
-xtn   tn  vbn vss vss  sg13_hv_nmos w=1u l=4u m=4
-xtns  vn  phw tn  vss  sg13_hv_nmos w=1u l=0.45u
-* vn parked outside W at vbp - Vgs (~1.5-1.6 V) by an NMOS follower that can only source:
-* high enough that the L-phase winner's NMOS input is off (its line ~1.8 V, gate <= 1.6 V),
-* while losing lines below (gate - Vth) draw from it; low enough that vn falls only ~1 V
-* at the start of W (not from vdd: vn carries ~1 pF of input sources and wire).
-xvnf  vdd vbp vnp vss  sg13_hv_nmos w=2u l=1u
-xvnh  vn  phwb vnp vss sg13_hv_nmos w=2u l=0.45u
-* Pair enable on the loads: a series switch between each line's limiter and its load
-* (below), on while the pair holds a selected row, so that the lines of a pair with no
-* selected row float instead of running rail to rail each phase. The limiters' gates stay on
-* vbp / vbn all the time: switching 12 unit gates per pair from a rail onto the bias lines
-* at every select dumped their charge on vbn and vbp (vbn 0.77 -> 0.58 V at tt, more than
-* 10 us to recover: offset bench), starving the tails.
-* bias decoupling in the column (0.5 pF each): the limiters' and tails' drains swing by
-* volts at phase edges and would kick vbn / vbp through Cgd.
+* ---- COMMON-SOURCE LINES
+* vn sits at vss outside W and vp at vdd outside L. The pixel selects are phase-gated, so the
+* idle line is cut from every input drain; held at a rail it gives the input gates the same
+* coupling in every read of its kind (sig and ref, T and C, any previous row), and each phase
+* starts by the pixel inputs driving their line away from the rail, the fast direction.
+xvpk  vp  phl  vdd vdd sg13_hv_pmos w=1u l=0.45u
+xvnk  vn  phwb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* bias decoupling (0.5 pF each): limiter and tail drains swing by volts at phase edges
 xdcp  vbp vdd cap_cmim w=18.2u l=18.2u
 xdcn  vbn vss cap_cmim w=18.2u l=18.2u
-* min selector pull-up on gcp: 1 unit on vbp, switched by phwb; gcp at vdd outside W.
-xgpu  gpu vbp vdd vdd  sg13_hv_pmos w=4u l=4u
+
+* ---- W PHASE
+* tail: 6 units (3 uA at tt), shared by the winner and the replica; with 4 units W took 5
+* ticks at ss_hot
+xtn   tn  vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
+xtns  vn  phw tn  vss  sg13_hv_nmos w=1u l=0.45u
+
+* min selector pull-up on gcp: 3 units (1.5 uA), for a follower pole above the line pole
+xgpu  gpu vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=3
 xgpus gcp phwb gpu vdd sg13_hv_pmos w=1u l=0.45u
-xgph  gcp phw vdd vdd  sg13_hv_pmos w=1u l=0.45u
-* PMOS line loads (2u/4u: Vov ~0.25 V, gm_load/gm_in ~1/2), each under a current limiter
-* of 6 units (3 uA, in triode at the operating point): at a phase start the lines and vmax
-* rise at <= 3 uA instead of overshooting by a volt.
-xpl0  b0  gcp lp0 vdd  sg13_hv_pmos w=2u l=4u
-xpl1  bb0 gcp lp1 vdd  sg13_hv_pmos w=2u l=4u
-xpl2  b1  gcp lp2 vdd  sg13_hv_pmos w=2u l=4u
-xpl3  bb1 gcp lp3 vdd  sg13_hv_pmos w=2u l=4u
-xplm0 lq0 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-xplm1 lq1 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-xplm2 lq2 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-xplm3 lq3 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-* pair-enable switches (triode at <= 3 uA: a few mV)
-xpsw0 lp0 pe0b lq0 vdd  sg13_hv_pmos w=2u l=0.45u
-xpsw1 lp1 pe0b lq1 vdd  sg13_hv_pmos w=2u l=0.45u
-xpsw2 lp2 pe1b lq2 vdd  sg13_hv_pmos w=2u l=0.45u
-xpsw3 lp3 pe1b lq3 vdd  sg13_hv_pmos w=2u l=0.45u
-* min selector followers: source gcp, gate the line; the lowest line conducts the pull-up.
-* Wide and short, body in their own n-well at gcp: Vsg ~0.7 V, so the winning line sits at
-* vdd - Vsg(load) - Vsg(follower) ~ vdd - 2 V, above vn + Vdsat of the winning input.
-* Drain switches: phw (no current outside W), pe0/pe1 (pair enable: a pair with no selected
-* row has no sink or source and runs to a rail; its followers must not select it), and on
-* the bb lines wrb (cut in the write, so the b line of the written row is the diode).
-xpf0  fp0 b0 gcp gcp  sg13_hv_pmos w=4u l=1u
+
+* line loads: 4u/2u, moderate inversion at ~1 uA for the line pole gm/C_line
+xpl0  b0  gcp lp0 vdd  sg13_hv_pmos w=4u l=2u
+xpl1  bb0 gcp lp1 vdd  sg13_hv_pmos w=4u l=2u
+xpl2  b1  gcp lp2 vdd  sg13_hv_pmos w=4u l=2u
+xpl3  bb1 gcp lp3 vdd  sg13_hv_pmos w=4u l=2u
+* limiters: 8 units (4 uA), in triode at the operating point, equal for lines and replica
+xplm0 lq0 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=8
+xplm1 lq1 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=8
+xplm2 lq2 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=8
+xplm3 lq3 vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=8
+* phase and pair-enable switches between limiter and load. gcp is not pulled to vdd outside
+* W, so it starts the next W phase near its last level instead of slewing down from vdd.
+* The limiters' gates stay on vbp: switching them dumped charge on the bias lines.
+xpwp0 lp0 phwb lx0 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw0 lx0 pe0b lq0 vdd  sg13_hv_pmos w=2u l=0.45u
+xpwp1 lp1 phwb lx1 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw1 lx1 pe0b lq1 vdd  sg13_hv_pmos w=2u l=0.45u
+xpwp2 lp2 phwb lx2 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw2 lx2 pe1b lq2 vdd  sg13_hv_pmos w=2u l=0.45u
+xpwp3 lp3 phwb lx3 vdd  sg13_hv_pmos w=2u l=0.45u
+xpsw3 lx3 pe1b lq3 vdd  sg13_hv_pmos w=2u l=0.45u
+
+* min selector followers: wide, body at gcp (Vsg ~0.7 V keeps the winning line above
+* vn + Vdsat); drain switches phw, pe, and wrb on the bb lines (cut in the write)
+xpf0  fp0 b0  gcp gcp  sg13_hv_pmos w=4u l=1u
 xpf1  fp1 bb0 gcp gcp  sg13_hv_pmos w=4u l=1u
-xpf2  fp2 b1 gcp gcp  sg13_hv_pmos w=4u l=1u
+xpf2  fp2 b1  gcp gcp  sg13_hv_pmos w=4u l=1u
 xpf3  fp3 bb1 gcp gcp  sg13_hv_pmos w=4u l=1u
 xpfs0 fp0 phw fr0 vss  sg13_hv_nmos w=1u l=0.45u
 xpfe0 fr0 pe0 fsk vss  sg13_hv_nmos w=1u l=0.45u
@@ -98,73 +63,73 @@ xpfe2 fr2 pe1 fsk vss  sg13_hv_nmos w=1u l=0.45u
 xpfw3 fp3 wrb fq3 vss  sg13_hv_nmos w=1u l=0.45u
 xpfs3 fq3 phw fr3 vss  sg13_hv_nmos w=1u l=0.45u
 xpfe3 fr3 pe1 fsk vss  sg13_hv_nmos w=1u l=0.45u
-* the followers' pull-down is limited to 3 units (1.5 uA): gcp can only fall at
-* (1.5 - 0.5 uA)/C, a soft start for the loads at the beginning of W and of the write
-* (without it gcp drops to the lowest line at once, every load runs at its limiter and the
-* lines, S and vmax overshoot by up to a volt).  At the operating point the followers carry
-* the 0.5 uA pull-up and the limiter is in triode.
-xfsk  fsk vbn vss vss  sg13_hv_nmos w=1u l=4u m=3
-* output replica: pixel NMOS input + select, diode-connected through the select, with a
-* copy of the line load (and its limiter) on gcp: it carries the winner's current, so
-* vmax = winner's gate (full size: a scaled replica's Vth differs and its offset then
-* moves with the tie count).
+* follower pull-down limited to 6 units (3 uA): soft start of gcp
+xfsk  fsk vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
+
+* output replica: pixel-size input and select (a scaled replica's offset moves with the tie
+* count), diode through the select, with a copy of the line load, switches and limiter
 xrn   rnd vmax vn vss  sg13_hv_nmos w=1u l=1.5u
 xrns  vmax phw rnd vss sg13_hv_nmos w=0.5u l=0.45u
-xrnl  vmax gcp lpr vdd sg13_hv_pmos w=2u l=4u
-xrnlm lpr vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
-* vmax holds its last W value outside W (the replica is off: gcp at vdd, vn parked high):
-* the next W phase starts near its answer instead of a rail.
-* vp parked outside L at vbn + Vsg (~1.6-1.7 V) by a PMOS follower that can only sink: a
-* losing W line above its pixel's PMOS gate + |Vtp| is sunk there, the W winner's PMOS input
-* (line ~1.5 V, gate >= 1.25 V) stays off, and vp rises only ~0.7 V at the start of L.
-xvpf  vss vbn vpp vdd  sg13_hv_pmos w=4u l=1u
-xvpl  vp  phl vpp vdd  sg13_hv_pmos w=4u l=0.45u
-* ---------------- write configuration (wr) -----------------------------------------
-* In the write the b line (diode side, through its follower) and the bb line (output = S)
-* each carry 0.7 pF; with the line loads alone the mirror pole gm_load/C_line sits below
-* the buffer's unity gain (ringing, ~1.5 us to settle).  So in wr each line gets a wide
-* load in weak inversion (gm ~ I/(n Ut), 4x the line load's) on gcp, under the same
-* limiter as the line load (no overshoot at the start of the write): mirror pole above the
-* unity gain.  32 um^2 each, matched b against bb (their offset is written into S).
-* Pedestal pre-compensation (F17): with b and bb sides equal, the buffer settles S above PD
-* by ~+5.5 mV at tt (the S input is diode-connected through SP, the PD input is not: DIBL),
-* and SP's turn-off takes ~-6.5 mV back: eps ~ -1 mV.  A b/bb width ratio of these devices
-* is the trim for eps if a corner needs it.
-* their gates (0.6 pF together) join gcp only in wr, and sit at vdd otherwise, so that
-* the selector's pull-up does not have to slew them in the W phases.
+xrnl  vmax gcp lpr vdd sg13_hv_pmos w=4u l=2u
+xrnw  lpr phwb lpq vdd sg13_hv_pmos w=2u l=0.45u
+xrnlm lpq vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=8
+
+* loser ceiling: ls = gcp - Vgs; a losing line that rises past ls + Vsg (about 0.5 V above
+* the winner) is sunk there instead of running to vdd, so the next L phase starts near it
+xlsq  lsq vbn vss vss  sg13_hv_nmos w=1u l=4u
+xlss  ls  phw lsq vss  sg13_hv_nmos w=1u l=0.45u
+xlsf  vdd gcp ls  vss  sg13_hv_nmos w=2u l=1u
+xlsh  ls  phw vdd vdd  sg13_hv_pmos w=1u l=0.45u
+xcc0  cd  ls  b0  vdd  sg13_hv_pmos w=4u l=0.5u
+xcc1  cd  ls  bb0 vdd  sg13_hv_pmos w=4u l=0.5u
+xcc2  cd  ls  b1  vdd  sg13_hv_pmos w=4u l=0.5u
+xcc3  cd  ls  bb1 vdd  sg13_hv_pmos w=4u l=0.5u
+xccs  cd  phw vss vss  sg13_hv_nmos w=1u l=0.45u
+
+* ---- WRITE (wr with phw)
+* Wide weak-inversion loads join gcp in the write, so that the mirror pole of the 0.7 pF
+* lines sits above the write buffer's unity gain. Their gates sit at vdd outside the write.
 xwg   gcw wrb gcp vdd  sg13_hv_pmos w=1u l=0.45u
 xwgh  gcw wr  vdd vdd  sg13_hv_pmos w=1u l=0.45u
+* bb side 18.1u against 16u on b: pre-compensates SP's turn-off pedestal (F17); S settles
+* 5 to 12 mV above PD before SP opens, eps within 1.5 mV at the four corners
 xwl0  wl0 gcw lp0 vdd  sg13_hv_pmos w=16u l=2u
 xws0  b0  wrb wl0 vdd  sg13_hv_pmos w=2u l=0.45u
-xwl1  wl1 gcw lp1 vdd  sg13_hv_pmos w=16u l=2u
+xwl1  wl1 gcw lp1 vdd  sg13_hv_pmos w=18.1u l=2u
 xws1  bb0 wrb wl1 vdd  sg13_hv_pmos w=2u l=0.45u
 xwl2  wl2 gcw lp2 vdd  sg13_hv_pmos w=16u l=2u
 xws2  b1  wrb wl2 vdd  sg13_hv_pmos w=2u l=0.45u
-xwl3  wl3 gcw lp3 vdd  sg13_hv_pmos w=16u l=2u
+xwl3  wl3 gcw lp3 vdd  sg13_hv_pmos w=18.1u l=2u
 xws3  bb1 wrb wl3 vdd  sg13_hv_pmos w=2u l=0.45u
-* ---------------- L phase -----------------------------------------------------------
-* PMOS tail on vp: 4 units on vbp (2 uA), switched by phlb.
-xtp   tp  vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=4
+
+* ---- L PHASE
+* tail: 6 units (3 uA); 4 units took 6 ticks at ss_hot
+xtp   tp  vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
 xtps  vp  phlb tp vdd  sg13_hv_pmos w=1u l=0.45u
-* max selector pull-down on gcn: 1 unit on vbn, switched by phl; gcn at vss outside L.
-xgnd  gpd vbn vss vss  sg13_hv_nmos w=1u l=4u
+
+* max selector pull-down on gcn: 3 units (1.5 uA)
+xgnd  gpd vbn vss vss  sg13_hv_nmos w=1u l=4u m=3
 xgnds gcn phl gpd vss  sg13_hv_nmos w=1u l=0.45u
-xgnl  gcn phlb vss vss sg13_hv_nmos w=1u l=0.45u
-* NMOS line loads (2u/8u), each over a limiter of 6 units (3 uA) on vbn, through a
-* pair-enable switch (the limiters' gates stay on vbn, see the PMOS side).
-xnl0  b0  gcn ln0 vss  sg13_hv_nmos w=2u l=8u
-xnl1  bb0 gcn ln1 vss  sg13_hv_nmos w=2u l=8u
-xnl2  b1  gcn ln2 vss  sg13_hv_nmos w=2u l=8u
-xnl3  bb1 gcn ln3 vss  sg13_hv_nmos w=2u l=8u
-xnlm0 lm0 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnlm1 lm1 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnlm2 lm2 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnlm3 lm3 vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
-xnsw0 ln0 pe0 lm0 vss  sg13_hv_nmos w=1u l=0.45u
-xnsw1 ln1 pe0 lm1 vss  sg13_hv_nmos w=1u l=0.45u
-xnsw2 ln2 pe1 lm2 vss  sg13_hv_nmos w=1u l=0.45u
-xnsw3 ln3 pe1 lm3 vss  sg13_hv_nmos w=1u l=0.45u
-* max selector followers; drain switches: phlb (no current outside L) and pe0b/pe1b.
+
+* line loads 4u/4u, limiters of 8 units (4 uA), phase and pair-enable switches
+xnl0  b0  gcn ln0 vss  sg13_hv_nmos w=4u l=4u
+xnl1  bb0 gcn ln1 vss  sg13_hv_nmos w=4u l=4u
+xnl2  b1  gcn ln2 vss  sg13_hv_nmos w=4u l=4u
+xnl3  bb1 gcn ln3 vss  sg13_hv_nmos w=4u l=4u
+xnlm0 lm0 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
+xnlm1 lm1 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
+xnlm2 lm2 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
+xnlm3 lm3 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
+xnwl0 ln0 phl nx0 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw0 nx0 pe0 lm0 vss  sg13_hv_nmos w=1u l=0.45u
+xnwl1 ln1 phl nx1 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw1 nx1 pe0 lm1 vss  sg13_hv_nmos w=1u l=0.45u
+xnwl2 ln2 phl nx2 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw2 nx2 pe1 lm2 vss  sg13_hv_nmos w=1u l=0.45u
+xnwl3 ln3 phl nx3 vss  sg13_hv_nmos w=1u l=0.45u
+xnsw3 nx3 pe1 lm3 vss  sg13_hv_nmos w=1u l=0.45u
+
+* max selector followers; drain switches phlb and pe
 xnf0  fn0 b0  gcn vss  sg13_hv_nmos w=1u l=2u
 xnf1  fn1 bb0 gcn vss  sg13_hv_nmos w=1u l=2u
 xnf2  fn2 b1  gcn vss  sg13_hv_nmos w=1u l=2u
@@ -177,22 +142,34 @@ xnfs2 fn2 phlb fm2 vdd sg13_hv_pmos w=1u l=0.45u
 xnfe2 fm2 pe1b fsr vdd sg13_hv_pmos w=1u l=0.45u
 xnfs3 fn3 phlb fm3 vdd sg13_hv_pmos w=1u l=0.45u
 xnfe3 fm3 pe1b fsr vdd sg13_hv_pmos w=1u l=0.45u
-* the followers' pull-up is limited to 3 units (1.5 uA): soft start of gcn, as for gcp.
-xfsr  fsr vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=3
-* output replica: pixel PMOS input + select, diode through the select, NMOS load copy.
+* follower pull-up limited to 6 units (3 uA): soft start of gcn
+xfsr  fsr vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
+
+* output replica: pixel PMOS input and select, copy of the NMOS load path
 xrp   rpd vmin vp vdd  sg13_hv_pmos w=1.5u l=1u
 xrps  vmin phlb rpd vdd sg13_hv_pmos w=0.5u l=0.45u
-xrpl  vmin gcn lnr vss sg13_hv_nmos w=2u l=8u
-xrplm lnr vbn vss vss  sg13_hv_nmos w=1u l=4u m=6
-* vmin holds its last L value outside L, likewise.
-* ---------------- test row (on b0 / bb0) ---------------------------------------------
-* NMOS selects and PMOS selects: the pixel's.
+xrpl  vmin gcn lnr vss sg13_hv_nmos w=4u l=4u
+xrpw  lnr phl lnq vss  sg13_hv_nmos w=1u l=0.45u
+xrplm lnq vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
+
+* loser floor: hs = gcn + Vsg; a losing line that falls below hs - Vgs is held there
+xhsq  hsq vbp vdd vdd  sg13_hv_pmos w=4u l=4u
+xhss  hs  phlb hsq vdd sg13_hv_pmos w=1u l=0.45u
+xhsf  vss gcn hs  vdd  sg13_hv_pmos w=4u l=1u
+xhsl  hs  phlb vss vss sg13_hv_nmos w=1u l=0.45u
+xcf0  cf  hs  b0  vss  sg13_hv_nmos w=4u l=0.5u
+xcf1  cf  hs  bb0 vss  sg13_hv_nmos w=4u l=0.5u
+xcf2  cf  hs  b1  vss  sg13_hv_nmos w=4u l=0.5u
+xcf3  cf  hs  bb1 vss  sg13_hv_nmos w=4u l=0.5u
+xcfs  cf  phlb vdd vdd sg13_hv_pmos w=1u l=0.45u
+
+* ---- TEST ROW (on b0 / bb0)
+* selects: the pixel's
 xtsn0 b0  tseln tns vss   sg13_hv_nmos w=0.5u l=0.45u
 xtsn1 bb0 tseln tnb vss   sg13_hv_nmos w=0.5u l=0.45u
 xtsp0 b0  tselpb tps vdd  sg13_hv_pmos w=0.5u l=0.45u
 xtsp1 bb0 tselpb tpb vdd  sg13_hv_pmos w=0.5u l=0.45u
-* inputs: 10 x (series string of 10 pixel units, drawn as one device of 10x length)
-
+* each input: 100 pixel-size units (F14) as 10 separate devices of 10x the unit length
 xtin0s tns tstep vn vss sg13_hv_nmos w=1u l=15u
 xtin1s tns tstep vn vss sg13_hv_nmos w=1u l=15u
 xtin2s tns tstep vn vss sg13_hv_nmos w=1u l=15u
