@@ -27,7 +27,7 @@ Rlo lo 0 2k noisy=0
 Vref vrefs 0 1.2
 Rref vrefs vref 1k noisy=0
 * thref: threshold code 5, trim off (mid tap)
-xth vref hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi vthr vtlo vtrima vtrimb vmid vdd 0 thref
+xth vref hi lo lo hi hi lo lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi vthr vtlo vtrima vtrimb vmid vdd 0 thref
 Vmx vmx 0 1.45 ac 1
 Rmx vmx vmax 50k noisy=0
 Vmn vmn 0 1.45

@@ -13,7 +13,7 @@
 + c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp rowrst0 rowrst1 rowrst2 rowrst3 modh
 + rst0 rst1 rst2 rst3 rst_ab sp0 sp1 sp2 sp3 seln0 seln1 seln2 seln3 selp0 selp1 selp2 selp3 mod
 + phw phl wr tseln tselp ca cb cx az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
-+ pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ten event0 event1
++ pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 tena tenb event0 event1
 
 * shared bias: unit-current gates for both columns and the anti-blooming level
 Xbias vbn vbp vab vdd vss bias
@@ -61,7 +61,7 @@ Xlscode4 code4 ch4 chb4 vddl vdd vss ls_up
 Xlshalf half halfh halfhb vddl vdd vss ls_up
 Xlstsen tsrc_en tsenh tsenhb vddl vdd vss ls_up
 
-* static pins: gain, threshold code, trims (column 0: ta, column 1: tb), trim enable
+* static pins: gain, threshold code, trims and trim enables (column 0: ta, tena; column 1: tb, tenb)
 Xlsg0 g0 g0h g0hb vddl vdd vss ls_up
 Xlsg1 g1 g1h g1hb vddl vdd vss ls_up
 Xlsthr0 thr0 thr0h thr0hb vddl vdd vss ls_up
@@ -76,7 +76,8 @@ Xlstb0 tb0 tb0h tb0hb vddl vdd vss ls_up
 Xlstb1 tb1 tb1h tb1hb vddl vdd vss ls_up
 Xlstb2 tb2 tb2h tb2hb vddl vdd vss ls_up
 Xlstb3 tb3 tb3h tb3hb vddl vdd vss ls_up
-Xlsten ten tenh tenhb vddl vdd vss ls_up
+Xlstena tena tenah tenahb vddl vdd vss ls_up
+Xlstenb tenb tenbh tenbhb vddl vdd vss ls_up
 
 * pixels: rows 0 and 2 on lines b0/bb0, rows 1 and 3 on b1/bb1; pdr of column 0 is column 1's PD
 Xpx00 pd00 pd01 c0b0 c0bb0 c0vn c0vp rowrst0 sph0 modh selnh0 selpb0 vrst vdd vss pixel
@@ -91,7 +92,7 @@ Xpx31 pd31 pdr3 c1b1 c1bb1 c1vn c1vp rowrst3 sph3 modh selnh3 selpb3 vrst vdd vs
 * test source (shared by both columns' test rows) and the threshold/trim divider
 Xtsrc vrst ch0 chb0 ch1 chb1 ch2 chb2 ch3 chb3 ch4 chb4 halfh halfhb tsenh tsenhb tbase tstep vdd vss tsrc
 Xthref vref thr0h thr0hb thr1h thr1hb thr2h thr2hb thr3h thr3hb ta0h ta0hb ta1h ta1hb ta2h ta2hb ta3h ta3hb
-+ tb0h tb0hb tb1h tb1hb tb2h tb2hb tb3h tb3hb tenh tenhb vthr vtlo vtrima vtrimb vmid vdd vss thref
++ tb0h tb0hb tb1h tb1hb tb2h tb2hb tb3h tb3hb tenah tenahb tenbh tenbhb vthr vtlo vtrima vtrimb vmid vdd vss thref
 
 * the two event columns
 Xcol0 c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp
