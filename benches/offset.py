@@ -17,25 +17,27 @@ did not settle) prints nan for that figure, with the reason, which fails its row
 The bench (benches/lib/offset_column.sp): column 0 with rows 0..3 of pixels, their neighbours,
 the 124 load rows, bias, thref, tsrc and the RST drivers; every control a PWL at vdd levels
 through 1 kOhm with 2 ns edges, switched on the 4 MHz ticks of rtl/readout.sv with the phase
-lengths of doc/interfaces.md (C and test slots of 28 ticks: sel 1, W_sig 6, L_sig 6 with cb
-opening one tick before az ends, reset 2, L_ref 6, W_ref 6, strobe 1 with thp held).  No readout
-logic: the sequence is fixed here.  Gain 4 (g1 g0 = 10), threshold code 5.
+lengths of rtl/readout.sv, read by benches/scenes.py (C and test slots: sel, W_sig, L_sig, reset
+with az held through its first tick, L_ref, W_ref, strobe with thp held; NMOS selects in the W
+phases, PMOS selects in the L phases).  No readout logic: the sequence is fixed here.  Gain 4 (g1 g0 = 10), threshold code 5.
 
 Procedure (architecture F10: linear extraction from the VGA output at the strobe, not bisection):
-  run 1, untrimmed (trim_en low):
+  run 1, untrimmed (trim level 0, both trim enables low):
     test path, as the tester drives it: tsrc code k on the test row's step input, the base tap
     on its base input, in C-mode phase order (reference phase on code 0, half 0); a warm-up slot
-    (code 16, not read), codes 13 and 19 (32.5 and 47.5 mV), then code 13 again with trim_en
-    high and trim code 15 (the sign slot: which way a higher trim code moves the threshold).
+    (code 16, not read), codes 13 and 19 (32.5 and 47.5 mV), then code 13 again with column 0
+    at trim level +8 (the sign slot: which way a higher level moves the threshold).
     Line through (2.5 mV * k, vo) -> T_test.
     normal path: C mode (MOD on, rows 0 and 1 selected and reset together): a priming slot, then
     two reads of a vertical 2x2 edge made by the bench photodiodes' light in the frame gap (the
     left pixels pd00 pd10 drop 150 mV, the right ones pd01 pd11 a contrast more); the contrast is
     read from the four inputs' nodes (PD and S) at the end of the signal read.  Line -> T_norm.
-  the tester: trip codes of the two sequencer ramps from T_test, their estimate, the trim code
-  (nominal 3.2 mV steps, the direction measured in the sign slot).
-  run 2, trimmed (trim_en high, that code): idle where run 1 read the test path (the normal path
-  then starts as long after power-up), the normal path again -> T_trim.
+  the tester: trip codes of the two sequencer ramps from T_test, their estimate, the trim level
+  (-8..+8 in nominal steps of 3.111 mV, the direction measured in the sign slot).
+  run 2, trimmed (that level): idle where run 1 read the test path (the normal path then starts
+  as long after power-up), the normal path again -> T_trim.
+The trim word of a column is one of 17 levels: enable low is level 0 (the untrimmed centre);
+with the enable high, code c < 8 is level c - 8 and c >= 8 is level c - 7.
 Both runs use one instance order (run 2 leaves out only tsrc, the last instance), so the mismatch
 draw of the sample is the same in both (checked: thref's idle taps vmid and vthr, which carry its
 resistors' draws, must agree within 50 uV; the trim pins differ, which moves them ~10 uV while
@@ -51,33 +53,36 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "post"))
+sys.path.insert(0, HERE)
+import scenes  # noqa: E402
 import thresh  # noqa: E402
 from score import ScoreError, read_table  # noqa: E402
 
 TICK = 250e-9           # 4 MHz readout clock
 EDGE = 2e-9             # control edges
 LIGHT_EDGE = 20e-9
-SLOT = 28               # C and test slot (ticks)
+SLOT = scenes.TIMING.slot["C"]   # C and test slot (ticks), from rtl/readout.sv
 IDLE = 8                # ticks from t = 0 to the first slot (supplies ramp in 1 us)
 GAP = 4                 # frame gap before each C read (ticks); the light is on in ticks 1..GAP-1
 THR_CODE = 5            # 40 mV at gain 4
 TARGET = 40e-3
 GAIN_BITS = (1, 0)      # g1 g0: gain 4
 TEST_CODES = (13, 19)
-SIGN_CODE, SIGN_TRIM = 13, 15
+SIGN_CODE, SIGN_LEVEL = 13, 8
 BASE_DROP = 0.150       # PD drop of the edge's left pixels (V)
 CONTRASTS = (0.032, 0.048)
-C_NODE = 140e-15        # PD node in C mode: photodiode + devices + the S it joins by MOD (estimate)
+C_NODE = 131e-15        # PD node in C mode: photodiode, PD cmim, devices and the S it joins by MOD (estimate)
 TSTEP = 5e-9            # table grid (linearize)
 VO_AT = -5e-9           # vo is read this long before the strobe rises (end of the transfer)
 GAIN_RANGE = (2.0, 8.0)  # the column's gain from contrast to vo (4 nominal): outside, no threshold
 
 # controls at vdd levels, each with its complement X_b
 VDD_CTRL = ["phw", "phl", "wr", "tseln", "tselp", "az", "ca", "cb", "cx", "thp", "clk",
-            "g0", "g1", "pe0", "pe1", "sel0", "sel1", "sel2", "sel3",
+            "g0", "g1", "pe0", "pe1", "seln0", "seln1", "seln2", "seln3",
+            "selp0", "selp1", "selp2", "selp3",
             "c0", "c1", "c2", "c3", "c4", "half", "en",
             "thr0", "thr1", "thr2", "thr3", "ta0", "ta1", "ta2", "ta3", "tb0", "tb1", "tb2", "tb3",
-            "ten"]
+            "tena", "tenb"]
 VDD_SINGLE = ["sp0", "sp1", "sp2", "sp3", "mod"]         # no complement in use
 VDDL_CTRL = ["rst0", "rst1", "rst2", "rst3", "rst_ab"]
 PDS = ["pd00", "pd10", "pd20", "pd30", "pd01", "pd11", "pd21", "pd31"]
@@ -94,34 +99,41 @@ def bit(v, i):
 
 
 def slot_ticks(kind, code, trim):
-    """Control levels (0/1) of each tick of a C or test slot, doc/interfaces.md."""
+    """Control levels (0/1) of each tick of a C or test slot, as rtl/readout.sv drives them."""
+    ph = scenes.TIMING.ph
+    w_sig = 1 + ph["N_W"]                     # phase ends (exclusive), from the sel tick
+    l_sig = w_sig + ph["N_L"]
+    reset = l_sig + ph["N_RST"]
+    l_ref = reset + ph["N_L"]
+    w_ref = l_ref + ph["N_W"]
     out = []
     for t in range(SLOT):
-        wsig, lsig = 1 <= t <= 6, 7 <= t <= 12
-        reset, lref, wref, strobe = 13 <= t <= 14, 15 <= t <= 20, 21 <= t <= 26, t == 27
+        sel, wsig, lsig = t == 0, 1 <= t < w_sig, w_sig <= t < l_sig
+        r1, lref, wref, strobe = t == l_sig, reset <= t < l_ref, l_ref <= t < w_ref, t == w_ref
         test = kind == "test"
-        sig = t <= 12
-        s = {"phw": wsig or wref, "phl": lsig or lref, "wr": 0,
-             "ca": wsig or wref, "cb": lref or (lsig and t != 12), "cx": 0,
-             "az": wsig or lsig, "thp": wref or strobe, "clk": strobe,
-             "pe0": 1, "pe1": not test, "tseln": test, "tselp": test,
-             "sel0": not test, "sel1": not test, "sel2": 0, "sel3": 0,
+        w, l = wsig or wref, lsig or lref
+        s = {"phw": w, "phl": l, "wr": 0, "ca": w, "cb": l, "cx": 0,
+             "az": wsig or lsig or r1, "thp": wref or strobe, "clk": strobe,
+             "pe0": 1, "pe1": not test, "tseln": test and w, "tselp": test and l,
+             "seln0": (not test) and w, "seln1": (not test) and w, "seln2": 0, "seln3": 0,
+             "selp0": (not test) and l, "selp1": (not test) and l, "selp2": 0, "selp3": 0,
              "sp0": 0, "sp1": 0, "sp2": 0, "sp3": 0, "mod": not test,
-             "rst0": (not test) and reset, "rst1": (not test) and reset, "rst2": 0, "rst3": 0,
+             "rst0": (not test) and r1, "rst1": (not test) and r1, "rst2": 0, "rst3": 0,
              "rst_ab": 1, "half": 0, "en": test}
         for i in range(5):
-            s[f"c{i}"] = test and sig and bit(code, i)
+            s[f"c{i}"] = test and (sel or wsig or lsig) and bit(code, i)
         s.update(static(trim))
         out.append({k: int(bool(v)) for k, v in s.items()})
     return out
 
 
-def static(trim):
-    """Static pins: gain, threshold code, trims (trim None: trim_en low)."""
-    s = {"g1": GAIN_BITS[0], "g0": GAIN_BITS[1], "ten": int(trim is not None)}
+def static(level):
+    """Static pins: gain, threshold code, column 0's trim word at `level`, column 1 at level 0."""
+    en, code = thresh.trim_pins(level)
+    s = {"g1": GAIN_BITS[0], "g0": GAIN_BITS[1], "tena": en, "tenb": 0}
     for i in range(4):
         s[f"thr{i}"] = bit(THR_CODE, i)
-        s[f"ta{i}"] = bit(trim or 0, i)
+        s[f"ta{i}"] = bit(code, i)
         s[f"tb{i}"] = 0
     return s
 
@@ -225,23 +237,23 @@ def deck(title, items, table):
         lines.append("Xtsrc vrst c0 c0_b c1 c1_b c2 c2_b c3 c3_b c4 c4_b half half_b en en_b tbase tstep "
                      "vdd vss tsrc")
     lines += [
-        ".save v(clk) v(az) v(q) v(xcol.outp) v(xcol.outn) v(pd00) v(pd01) v(pd10) v(pd11)",
+        ".save v(clk) v(az) v(cb) v(q) v(xcol.outp) v(xcol.outn) v(pd00) v(pd01) v(pd10) v(pd11)",
         "+ v(xpx00.s) v(xpx10.s) v(tstep) v(tbase) v(vab) v(vmid) v(vtrima) v(vthr)",
-        ".options klu",
+        ".options klu pivrel=0.5",
         f".tran {TSTEP:.3e} {t_stop:.7e}",
         ".control",
         "set num_threads=1",
         "run",
         "rusage totcputime",
         "let vo = v(xcol.outp) - v(xcol.outn)",
-        "let clkv = v(clk)", "let azv = v(az)", "let qv = v(q)",
+        "let clkv = v(clk)", "let azv = v(az)", "let cbv = v(cb)", "let qv = v(q)",
         "let p00 = v(pd00)", "let s00 = v(xpx00.s)", "let p10 = v(pd10)", "let s10 = v(xpx10.s)",
         "let p01 = v(pd01)", "let p11 = v(pd11)",
         "let stepv = v(tstep)", "let basev = v(tbase)",
         "let vabv = v(vab)", "let vmidv = v(vmid)", "let vtrimv = v(vtrima)", "let vthrv = v(vthr)",
-        "linearize vo clkv azv qv p00 s00 p10 s10 p01 p11 stepv basev vabv vmidv vtrimv vthrv",
+        "linearize vo clkv azv cbv qv p00 s00 p10 s10 p01 p11 stepv basev vabv vmidv vtrimv vthrv",
         "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {table} vo clkv azv qv p00 s00 p10 s10 p01 p11 stepv basev vabv vmidv vtrimv vthrv",
+        f"wrdata {table} vo clkv azv cbv qv p00 s00 p10 s10 p01 p11 stepv basev vabv vmidv vtrimv vthrv",
         ".endc", ".end"]
     return "\n".join(lines) + "\n", labels
 
@@ -295,7 +307,7 @@ def normal_path(cols, sl, tag):
     t = cols["time"]
     for lab in (tag + "a", tag + "b"):
         ts, vo, q = sl[lab]
-        tsig = thresh.signal_time(cols, ts, az="azv")
+        tsig = thresh.signal_time(cols, ts, az="azv", cb="cbv")
         x = thresh.contrast(cols, INPUTS, tsig)
         ref = thresh.contrast(cols, INPUTS, ts - 20e-9)
         pts.append((x, vo))
@@ -350,10 +362,10 @@ def main():
             raise BenchError(f"{k} is not set (run through signoff)")
     print(f"# corner {os.environ.get('SIGNOFF_CORNER', '?')} seed {os.environ.get('SIGNOFF_SEED', '?')}")
     # ---- run 1: untrimmed, test path then normal path
-    items = [("test", 16, None, "w")]
-    items += [("test", k, None, f"k{k}") for k in TEST_CODES]
-    items += [("test", SIGN_CODE, SIGN_TRIM, "sign")]
-    items += normal_items(None, "u")
+    items = [("test", 16, 0, "w")]
+    items += [("test", k, 0, f"k{k}") for k in TEST_CODES]
+    items += [("test", SIGN_CODE, SIGN_LEVEL, "sign")]
+    items += normal_items(0, "u")
     cols, labels = simulate("untrimmed", "untrimmed: test path, sign slot, normal path", items)
     sl = slots(cols, labels)
     t = cols["time"]
@@ -362,7 +374,7 @@ def main():
     tq = [sl[f"k{k}"][2] for k in TEST_CODES]
     for k in TEST_CODES:
         ts = sl[f"k{k}"][0]
-        tsig = thresh.signal_time(cols, ts, az="azv")
+        tsig = thresh.signal_time(cols, ts, az="azv", cb="cbv")
         step = thresh.at(t, cols["stepv"], tsig) - thresh.at(t, cols["basev"], tsig)
         ref = thresh.at(t, cols["stepv"], ts - 20e-9) - thresh.at(t, cols["basev"], ts - 20e-9)
         print(f"# test code {k}: taps step-base {step * 1e3:.3f} mV (reference {ref * 1e3:.3f} mV), "
@@ -370,22 +382,23 @@ def main():
     t_test, g_test = fit(tp, tq, dec_test, "test path")
     if t_test != t_test:
         raise BenchError("the test path gives no threshold: the tester could not trim")
-    dt = thresh.trim_slope(sl[f"k{SIGN_CODE}"][1], sl["sign"][1], g_test, SIGN_TRIM)
-    print(f"# trim: the threshold moves {dt * 1e3:+.3f} mV per code (code {SIGN_TRIM} against the mid tap)")
+    dt = thresh.trim_slope(sl[f"k{SIGN_CODE}"][1], sl["sign"][1], g_test, SIGN_LEVEL)
+    print(f"# trim: the threshold moves {dt * 1e3:+.3f} mV per level (level {SIGN_LEVEL:+d} against level 0)")
     up, uq = normal_path(cols, sl, "u")
     t_norm, _ = fit(up, uq, list(zip([p[1] for p in up], uq)), "normal path untrimmed")
     # ---- the tester
     k1, k2 = thresh.sequencer_codes(t_test)
     t_est = thresh.tester_estimate(k1, k2)
-    code = thresh.trim_code(t_est, dt, TARGET)
+    level = thresh.tester_level(t_est, dt)
+    en, code = thresh.trim_pins(level)
     print(f"# tester: trip codes {k1} (base ramp) and {k2} (half-LSB ramp), estimate "
-          f"{t_est * 1e3:.3f} mV, trim code {code}")
+          f"{t_est * 1e3:.3f} mV, trim level {level:+d} (enable {en}, code {code})")
     # ---- run 2: trimmed, normal path
     # the readout idles where run 1 read the test path, so that the normal path starts as long
     # after power-up (vab, from the bias's slow RST replica, is still settling then)
     n_test = sum(1 for it in items if it[0] == "test")
-    cols2, labels2 = simulate("trimmed", f"trimmed: trim code {code}, normal path",
-                              [("idle", code, n_test * SLOT)] + normal_items(code, "t"))
+    cols2, labels2 = simulate("trimmed", f"trimmed: trim level {level:+d}, normal path",
+                              [("idle", level, n_test * SLOT)] + normal_items(level, "t"))
     sl2 = slots(cols2, labels2)
     for v in ("vmidv", "vthrv"):
         a = thresh.at(t, cols[v], IDLE * TICK - 10e-9)
@@ -395,8 +408,12 @@ def main():
     tpts, tdec = normal_path(cols2, sl2, "t")
     t_trim, _ = fit(tpts, tdec, list(zip([p[1] for p in tpts], tdec)), "normal path trimmed")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# CPU {ru.ru_utime + ru.ru_stime:.0f} s in ngspice; test-to-normal path "
-          f"{(t_norm - t_test) * 1e3:.3f} mV")
+    cpu = ru.ru_utime + ru.ru_stime
+    us = (cols["time"][-1] + cols2["time"][-1]) * 1e6
+    print(f"# offset: {cpu:.0f} CPU-s for {us:.1f} us simulated, {cpu / us:.2f} CPU-s per simulated us")
+    print(f"t_test_mv = {t_test * 1e3:.4f}")
+    print(f"t_norm_mv = {t_norm * 1e3:.4f}")
+    print(f"path_diff_mv = {(t_test - t_norm) * 1e3:.4f}")
     print(f"offset_mv = {(t_norm - TARGET) * 1e3:.4f}")
     print(f"err_trim_mv = {(t_trim - TARGET) * 1e3:.4f}")
 

@@ -33,11 +33,11 @@ LIB = ["pair_bench.sp", "readout_cosim.sp", "photodiode.sp", "neighbours.sp", "r
 
 # extra measures of a segment (nutmeg lines after the run), keyed by segment name
 MEASURES = {
-    "whole_c_c": """* power over the first patch frame (frame 1), every supply
-meas tran ivdd avg i(vdd) from=$&tf1 to=$&tf2
-meas tran ivddl avg i(vddl) from=$&tf1 to=$&tf2
-meas tran ivref avg i(vref0) from=$&tf1 to=$&tf2
-meas tran ivrst avg i(vrst0) from=$&tf1 to=$&tf2
+    "whole_c_c": """* power over frame 2 (pairing A, the first patch frame), every supply
+meas tran ivdd avg i(vdd) from=$&tf2 to=$&tf3
+meas tran ivddl avg i(vddl) from=$&tf2 to=$&tf3
+meas tran ivref avg i(vref0) from=$&tf2 to=$&tf3
+meas tran ivrst avg i(vrst0) from=$&tf2 to=$&tf3
 let p_vdd = -ivdd * $&vddv * 1e6
 let p_vddl = -ivddl * $&vddlv * 1e6
 let p_vref = -ivref * 1.2 * 1e6
@@ -45,9 +45,9 @@ let p_vrst = -ivrst * 1.6 * 1e6
 let power = p_vdd + p_vddl + p_vref + p_vrst
 echo "# power per supply in uW: vdd $&p_vdd vddl $&p_vddl vref $&p_vref vrst $&p_vrst"
 echo "power_uw = $&power"
-* settle: select of pair (0,1) in the edge frame (frame 3) to column 0's decision
-meas tran tsel when v(seln0)=0.6 rise=1 from=$&tf3
-meas tran tdec when v(event0)=0.6 rise=1 from=$&tf3
+* settle: sel tick of pair (0,1) in frame 4 (its line-pair enable rises) to column 0's decision
+meas tran tsel when v(pe0)=0.6 rise=1 from=$&tf4
+meas tran tdec when v(event0)=0.6 rise=1 from=$&tf4
 let settle = (tdec - tsel) * 1e6
 echo "settle_us = $&settle"
 """,
@@ -61,7 +61,8 @@ class BenchError(Exception):
 
 def osdi_init(pdk_root):
     models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck"]
+    # xtrtol 2: XSPICE holds trtol at 1; 2 moved no strobe by more than 0.1 mV input-referred
+    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck", "set xtrtol=2"]
     for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         lines.append(f"osdi {os.path.join(models, m)}")
     return "\n".join(lines) + "\n"
@@ -76,8 +77,8 @@ def deck(seg, header, netlist):
 .include scene.inc
 .include lib/pair_bench.sp
 .include lib/scene_save.inc
-* KLU: half the CPU time of the default sparse solver on the whole pair
-.options klu
+* KLU at pivrel 0.5: its default pivot threshold makes a Newton storm on the rppd strings
+.options klu pivrel=0.5
 .control
 set num_threads=1
 run
@@ -141,17 +142,24 @@ def main(argv):
             return 2
     procs = []
     for seg in segs:
+        over = seg.over_budget()
+        if over:
+            print(f"# listed miss: {over}")
         d = prepare(seg, out, root, pdk_root, header, netlist)
         log = open(os.path.join(d, "run.log"), "w")
         procs.append((seg, d, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log,
                                                stderr=subprocess.STDOUT), log))
     errors, figs, failed = 0, {}, []
     for seg, d, p, log in procs:
-        rc = p.wait()
+        _, status, usage = os.wait4(p.pid, 0)
+        rc = os.waitstatus_to_exitcode(status)
         log.close()
         text = open(os.path.join(d, "run.log")).read()
-        cpu = re.search(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
-        print(f"# {seg.name}: ngspice exit {rc}, analysis time {cpu.group(1) if cpu else '?'} s")
+        cpu = usage.ru_utime + usage.ru_stime
+        tsim = re.search(r"^\.param t_run=\S+ t_stop=(\S+)", open(os.path.join(d, "scene.inc")).read(), re.M)
+        us = float(tsim.group(1)) * 1e6
+        print(f"# {seg.name}: ngspice exit {rc}, {cpu:.0f} CPU-s for {us:.1f} us simulated, "
+              f"{cpu / us:.2f} CPU-s per simulated us")
         if rc != 0 or "aborted" in text or not os.path.exists(os.path.join(d, "scene.txt")):
             failed.append(f"{seg.name}: ngspice failed, see {d}/run.log")
             continue

@@ -16,7 +16,7 @@ def table(thr0, thr1, start, trips, done=True, half_sign=-1):
     """Two ramps from `start`, each up to the first code where both columns pass their
     threshold (in volts of test-row contrast).  vo = GAIN * (x - thr).  trips: dict of the
     reported codes {(col, ramp): code}."""
-    names = ["time", "clk", "az", "done", "half"] + [f"code{i}" for i in range(5)] + ["vo0", "vo1"] \
+    names = ["time", "clk", "az", "cb", "done", "half"] + [f"code{i}" for i in range(5)] + ["vo0", "vo1"] \
         + [f"trip{c}{h}_{i}" for c in "01" for h in ("", "h") for i in range(5)]
     rows, t = [], 0.0
 
@@ -30,10 +30,14 @@ def table(thr0, thr1, start, trips, done=True, half_sign=-1):
             vo = {"vo0": GAIN * (x - thr0), "vo1": GAIN * (x - thr1)}
             code = {f"code{i}": HI if (k >> i) & 1 else LO for i in range(5)}
             sig = dict(code, half=HI if h else LO)
-            for dt, clk, az, extra in [(0.0, LO, HI, sig), (0.5e-6, LO, HI, sig), (0.999e-6, LO, HI, sig),
-                                       (1.001e-6, LO, LO, {}), (2.999e-6, LO, LO, {}),
-                                       (3.001e-6, HI, LO, {}), (3.9e-6, LO, LO, {})]:
-                put(dict(extra, time=t + dt, clk=clk, az=az, **vo))
+            # the signal read ends where cb falls (0.9 us); the code returns to 0 with it, one
+            # tick before az falls (1.0 us), as in the readout's reset phase
+            for dt, clk, az, cb, extra in [(0.0, LO, HI, HI, sig), (0.5e-6, LO, HI, HI, sig),
+                                           (0.899e-6, LO, HI, HI, sig), (0.901e-6, LO, HI, LO, {}),
+                                           (0.999e-6, LO, HI, LO, {}), (1.001e-6, LO, LO, LO, {}),
+                                           (2.999e-6, LO, LO, LO, {}), (3.001e-6, HI, LO, LO, {}),
+                                           (3.9e-6, LO, LO, LO, {})]:
+                put(dict(extra, time=t + dt, clk=clk, az=az, cb=cb, **vo))
             t += 4e-6
             if (x > thr0 and x > thr1) or k == 31:
                 break
@@ -88,6 +92,13 @@ def test_flat_output_fails():
         seqcheck.check(cols)
 
 
+def test_no_signal_read_fails():
+    cols = table(41.5e-3, 36.2e-3, 10, {(0, 0): 17, (1, 0): 15, (0, 1): 18, (1, 1): 15})
+    cols["cb"] = [LO] * len(cols["cb"])
+    with pytest.raises(ScoreError):
+        seqcheck.check(cols)
+
+
 def test_missing_vector_fails():
     cols = table(41.5e-3, 36.2e-3, 10, {(0, 0): 17, (1, 0): 15, (0, 1): 18, (1, 1): 15})
     del cols["half"]
@@ -99,3 +110,15 @@ def test_fit_zero_known_line():
     x0, slope = seqcheck.fit_zero([(0.030, -0.04), (0.050, 0.04)])
     assert x0 == pytest.approx(0.040)
     assert slope == pytest.approx(4.0)
+
+
+def test_cpu_line(tmp_path):
+    cols = table(41.5e-3, 36.2e-3, 10, {(0, 0): 17, (1, 0): 15, (0, 1): 18, (1, 1): 15})
+    log = tmp_path / "run.log"
+    log.write_text("Total iterations = 10\nTotal analysis time (seconds) = 120.5\n")
+    line = seqcheck.cpu_line(str(log), cols)
+    us = cols["time"][-1] * 1e6
+    assert f"{120.5 / us:.2f} CPU-s per simulated us" in line
+    log.write_text("no rusage here\n")
+    with pytest.raises(ScoreError):
+        seqcheck.cpu_line(str(log), cols)

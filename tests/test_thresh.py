@@ -115,40 +115,57 @@ def test_tester_estimate_rejects_garbage():
 
 # ---- the trim -----------------------------------------------------------------------------
 def test_trim_slope_sign_and_size():
-    # a higher code raises the threshold by 3.2 mV a code: code 15 adds 24 mV, vo falls 96 mV
-    d = thresh.trim_slope(0.01, 0.01 - GAIN * 24e-3, GAIN, 15)
-    assert d == pytest.approx(3.2e-3)
-    # the other direction
-    d = thresh.trim_slope(0.01, 0.01 + GAIN * 24e-3, GAIN, 15)
-    assert d == pytest.approx(-3.2e-3)
+    # a higher level raises the threshold by 3.111 mV a level: level +8 adds 24.9 mV, vo falls
+    d = thresh.trim_slope(0.01, 0.01 - GAIN * 8 * 3.111e-3, GAIN, 8)
+    assert d == pytest.approx(3.111e-3)
+    d = thresh.trim_slope(0.01, 0.01 + GAIN * 8 * 3.111e-3, GAIN, 8)
+    assert d == pytest.approx(-3.111e-3)
+    d = thresh.trim_slope(0.01, 0.01 + GAIN * 8 * 3.111e-3, GAIN, -8)
+    assert d == pytest.approx(3.111e-3)
     with pytest.raises(ScoreError):
-        thresh.trim_slope(0.01, 0.01, GAIN, 15)
+        thresh.trim_slope(0.01, 0.01, GAIN, 8)
+    with pytest.raises(ScoreError):
+        thresh.trim_slope(0.01, 0.02, GAIN, 0)
 
 
-def test_trim_code_follows_the_sign():
-    # threshold 50 mV, 10 mV too high
-    assert thresh.trim_code(50e-3, -3.2e-3) == 11     # higher code lowers: 7.5 + 3.125 -> 11
-    assert thresh.trim_code(50e-3, +3.2e-3) == 4      # higher code raises: 7.5 - 3.125 -> 4
-    assert thresh.trim_code(30e-3, +3.2e-3) == 11
-    assert thresh.trim_code(40e-3, +3.2e-3) == 8      # 7.5 rounds up
-    # clamped
-    assert thresh.trim_code(100e-3, +3.2e-3) == 0
-    assert thresh.trim_code(100e-3, -3.2e-3) == 15
+def test_tester_level_follows_the_sign():
+    # threshold 50 mV, 10 mV too high: 10/3.111 = 3.2 levels
+    assert thresh.tester_level(50e-3, +3.111e-3) == -3
+    assert thresh.tester_level(50e-3, -3.111e-3) == 3
+    assert thresh.tester_level(30e-3, +3.111e-3) == 3
+    assert thresh.tester_level(40e-3, +3.111e-3) == 0
+    assert thresh.tester_level(100e-3, +3.111e-3) == -8
+    assert thresh.tester_level(100e-3, -3.111e-3) == 8
     with pytest.raises(ScoreError):
-        thresh.trim_code(40e-3, 0.0)
+        thresh.tester_level(40e-3, 0.0)
+
+
+def test_trim_pins_map():
+    assert thresh.trim_pins(0) == (0, 0)
+    assert thresh.trim_pins(-8) == (1, 0)
+    assert thresh.trim_pins(-1) == (1, 7)
+    assert thresh.trim_pins(1) == (1, 8)
+    assert thresh.trim_pins(8) == (1, 15)
+    with pytest.raises(ScoreError):
+        thresh.trim_pins(9)
+
 
 
 # ---- the table readers --------------------------------------------------------------------
 def table(slots):
-    """slots: [(vo, q)], one 7 us slot each: az high 0.25-3.25 us, strobe at 6.75 us."""
+    """slots: [(vo, q)], one 7 us slot each: az high 0.25-3.25 us, cb high 2.0-3.0 us (the signal
+    read ends there and the reset starts: PD moves to 1.6 V), strobe at 6.75 us."""
     rows = []
     for n, (vo, q) in enumerate(slots):
         t0 = n * 7e-6
-        for dt, clk, az, pd in [(0, 0, 0, 1.45), (0.25e-6, 0, VDD, 1.45), (3.25e-6, 0, VDD, 1.45),
-                                (3.252e-6, 0, 0, 1.45), (3.5e-6, 0, 0, 1.6), (6.75e-6, 0, 0, 1.6),
-                                (6.752e-6, VDD, 0, 1.6), (6.99e-6, VDD, 0, 1.6)]:
-            rows.append((t0 + dt, clk, az, vo, q * VDD, pd, pd - 0.04))
-    names = ["time", "clkv", "azv", "vo", "qv", "p00", "s00"]
+        for dt, clk, az, cb, pd in [(0, 0, 0, 0, 1.45), (0.25e-6, 0, VDD, 0, 1.45),
+                                    (2.0e-6, 0, VDD, VDD, 1.45), (3.0e-6, 0, VDD, VDD, 1.45),
+                                    (3.002e-6, 0, VDD, 0, 1.45), (3.1e-6, 0, VDD, 0, 1.6),
+                                    (3.25e-6, 0, VDD, 0, 1.6), (3.252e-6, 0, 0, 0, 1.6),
+                                    (6.75e-6, 0, 0, 0, 1.6), (6.752e-6, VDD, 0, 0, 1.6),
+                                    (6.99e-6, VDD, 0, 0, 1.6)]:
+            rows.append((t0 + dt, clk, az, cb, vo, q * VDD, pd, pd - 0.04))
+    names = ["time", "clkv", "azv", "cbv", "vo", "qv", "p00", "s00"]
     return {k: [r[i] for r in rows] for i, k in enumerate(names)}
 
 
@@ -161,10 +178,17 @@ def test_read_slots_and_contrast():
     # before the strobe: the same vo here (flat), the decision still read after the strobe
     v, q = thresh.read_slot(cols, ts[1], vo="vo", q="qv", vo_delay=-5e-9)
     assert v == pytest.approx(0.012) and q == 1
-    tsig = thresh.signal_time(cols, ts[0], az="azv")
-    assert tsig == pytest.approx(3.25e-6 - 20e-9, abs=3e-9)
+    tsig = thresh.signal_time(cols, ts[0], az="azv", cb="cbv")
+    assert tsig == pytest.approx(3.0e-6 - 20e-9, abs=3e-9)
     # at the end of the signal read the inputs are 1.45 and 1.41 V: 40 mV, not the reset level
     assert thresh.contrast(cols, ["p00", "s00"], tsig) == pytest.approx(0.04, abs=1e-6)
+
+
+def test_no_signal_read_fails():
+    cols = table([(-0.03, 0)])
+    cols["cbv"] = [0.0] * len(cols["cbv"])
+    with pytest.raises(thresh.ThreshError):
+        thresh.signal_time(cols, 6.75e-6, az="azv", cb="cbv")
 
 
 def test_missing_or_garbled_table_fails(tmp_path):

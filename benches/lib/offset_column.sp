@@ -28,8 +28,8 @@ Rrst  vrst0 vrst 100
 * ---- shared blocks (and tsrc, from the deck) ----------------------------------------------
 Xbias vbn vbp vab vdd vss bias
 Xthref vref thr0 thr0_b thr1 thr1_b thr2 thr2_b thr3 thr3_b ta0 ta0_b ta1 ta1_b ta2 ta2_b
-+ ta3 ta3_b tb0 tb0_b tb1 tb1_b tb2 tb2_b tb3 tb3_b ten ten_b vthr vtlo vtrima vtrimb vmid
-+ vdd vss thref
++ ta3 ta3_b tb0 tb0_b tb1 tb1_b tb2 tb2_b tb3 tb3_b tena tena_b tenb tenb_b vthr vtlo vtrima vtrimb
++ vmid vdd vss thref
 * tsrc (test source) is instantiated by the deck, after everything else and only where the test
 * path is read: the instances before it keep their order, so a run without it draws the same
 * mismatch sample (ngspice draws in instance order).
@@ -41,18 +41,23 @@ Xlsrst2 rst2 rst_ab rowrst2 vab vddl vdd vss ls_rst
 Xlsrst3 rst3 rst_ab rowrst3 vab vddl vdd vss ls_rst
 
 * ---- pixels of column 0: rows 0, 2 on b0/bb0, rows 1, 3 on b1/bb1; S joins pd<r>1 by MOD --
-Xpx00 pd00 pd01 b0 bb0 vn vp rowrst0 sp0 mod sel0 sel0_b vrst vdd vss pixel
-Xpx10 pd10 pd11 b1 bb1 vn vp rowrst1 sp1 mod sel1 sel1_b vrst vdd vss pixel
-Xpx20 pd20 pd21 b0 bb0 vn vp rowrst2 sp2 mod sel2 sel2_b vrst vdd vss pixel
-Xpx30 pd30 pd31 b1 bb1 vn vp rowrst3 sp3 mod sel3 sel3_b vrst vdd vss pixel
+Xpx00 pd00 pd01 b0 bb0 vn vp rowrst0 sp0 mod seln0 selp0_b vrst vdd vss pixel
+Xpx10 pd10 pd11 b1 bb1 vn vp rowrst1 sp1 mod seln1 selp1_b vrst vdd vss pixel
+Xpx20 pd20 pd21 b0 bb0 vn vp rowrst2 sp2 mod seln2 selp2_b vrst vdd vss pixel
+Xpx30 pd30 pd31 b1 bb1 vn vp rowrst3 sp3 mod seln3 selp3_b vrst vdd vss pixel
 Xpd00 pd00 vss l_pd00 photodiode_ctl
 Xpd10 pd10 vss l_pd10 photodiode_ctl
 Xpd20 pd20 vss l_pd20 photodiode_ctl
 Xpd30 pd30 vss l_pd30 photodiode_ctl
-Xnl0 pd00 mod vdd vss left_nb
-Xnl1 pd10 mod vdd vss left_nb
-Xnl2 pd20 mod vdd vss left_nb
-Xnl3 pd30 mod vdd vss left_nb
+* column -1 as the left neighbours see it: its lines follow column 0's
+Envx nvx 0 vn 0 1
+Epvx pvx 0 vp 0 1
+Ebx0 bbx0 0 bb0 0 1
+Ebx1 bbx1 0 bb1 0 1
+Xnl0 pd00 mod bbx0 nvx pvx seln0 selp0_b vdd vss left_nb
+Xnl1 pd10 mod bbx1 nvx pvx seln1 selp1_b vdd vss left_nb
+Xnl2 pd20 mod bbx0 nvx pvx seln2 selp2_b vdd vss left_nb
+Xnl3 pd30 mod bbx1 nvx pvx seln3 selp3_b vdd vss left_nb
 * column 1's pixels as seen from column 0: their PD (photodiode, RST, input gate load)
 Xnr0 pd01 rowrst0 vrst l_pd01 vdd vss right_nb
 Xnr1 pd11 rowrst1 vrst l_pd11 vdd vss right_nb

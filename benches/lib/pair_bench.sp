@@ -3,7 +3,8 @@
 * (benches/gen/SCENE.inc, which defines t_run, the light sources l_<pixel> and the pin sources
 * p_mode1 p_mode0 p_g1 p_g0 as 0/1 waveforms) and sets these parameters first:
 *   thr_code  threshold code (5 = 40 mV input-referred at gain 4)
-*   trim_a trim_b trim_en   column trims and trim enable (static pins)
+*   trim_a trim_b trim_en   column trim codes and trim enables (static pins; trim_en bit 0
+*                           enables column 0's trim, bit 1 column 1's)
 *   start_code  first code of the test ramps (benches only)
 * The scene file also defines gap (ticks) as a parameter; its bits are tied here.
 *
@@ -78,8 +79,10 @@ Xtb0 tb0 tb0_s vddl vss pinbuf
 Xtb1 tb1 tb1_s vddl vss pinbuf
 Xtb2 tb2 tb2_s vddl vss pinbuf
 Xtb3 tb3 tb3_s vddl vss pinbuf
-Vten ten_s 0 {vddl*trim_en}
-Xten ten ten_s vddl vss pinbuf
+Vtena tena_s 0 {vddl*bit0(trim_en)}
+Vtenb tenb_s 0 {vddl*bit1(trim_en)}
+Xtena tena tena_s vddl vss pinbuf
+Xtenb tenb tenb_s vddl vss pinbuf
 Vsc0 sc0_s 0 {vddl*bit0(start_code)}
 Vsc1 sc1_s 0 {vddl*bit1(start_code)}
 Vsc2 sc2_s 0 {vddl*bit2(start_code)}
@@ -123,7 +126,7 @@ Xdut vdd vss vddl vref vrst
 + c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp rowrst0 rowrst1 rowrst2 rowrst3 modh
 + rst0 rst1 rst2 rst3 rst_ab sp0 sp1 sp2 sp3 seln0 seln1 seln2 seln3 selp0 selp1 selp2 selp3 mod
 + phw phl wr tseln tselp ca cb cx az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
-+ pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 ten event0 event1 bectra
++ pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 tena tenb event0 event1 bectra
 
 * ---- the array around it -------------------------------------------------------------
 Xpd00 pd00 vss l_pd00 photodiode_ctl
@@ -134,10 +137,24 @@ Xpd20 pd20 vss l_pd20 photodiode_ctl
 Xpd21 pd21 vss l_pd21 photodiode_ctl
 Xpd30 pd30 vss l_pd30 photodiode_ctl
 Xpd31 pd31 vss l_pd31 photodiode_ctl
-Xnb0 pd00 modh vdd vss left_nb
-Xnb1 pd10 modh vdd vss left_nb
-Xnb2 pd20 modh vdd vss left_nb
-Xnb3 pd30 modh vdd vss left_nb
+* column -1 as the left neighbours see it: its lines follow column 0's, its row selects at vdd
+* levels follow the readout's select pins
+Envx nvx 0 c0vn 0 1
+Epvx pvx 0 c0vp 0 1
+Ebx0 bbx0 0 c0bb0 0 1
+Ebx1 bbx1 0 c0bb1 0 1
+Bsn0 nsn0 0 v={vdd}*v(seln0)/{vddl}
+Bsn1 nsn1 0 v={vdd}*v(seln1)/{vddl}
+Bsn2 nsn2 0 v={vdd}*v(seln2)/{vddl}
+Bsn3 nsn3 0 v={vdd}*v(seln3)/{vddl}
+Bsp0 nsp0 0 v={vdd}*(1-v(selp0)/{vddl})
+Bsp1 nsp1 0 v={vdd}*(1-v(selp1)/{vddl})
+Bsp2 nsp2 0 v={vdd}*(1-v(selp2)/{vddl})
+Bsp3 nsp3 0 v={vdd}*(1-v(selp3)/{vddl})
+Xnb0 pd00 modh bbx0 nvx pvx nsn0 nsp0 vdd vss left_nb
+Xnb1 pd10 modh bbx1 nvx pvx nsn1 nsp1 vdd vss left_nb
+Xnb2 pd20 modh bbx0 nvx pvx nsn2 nsp2 vdd vss left_nb
+Xnb3 pd30 modh bbx1 nvx pvx nsn3 nsp3 vdd vss left_nb
 Xrn0 pdr0 rowrst0 vrst l_pdr0 vdd vss right_nb
 Xrn1 pdr1 rowrst1 vrst l_pdr1 vdd vss right_nb
 Xrn2 pdr2 rowrst2 vrst l_pdr2 vdd vss right_nb

@@ -2,41 +2,41 @@
 """Score a whole-pair scene: count the wrong outcomes of the column pair.
 
 Each scene segment of benches/whole.py (whole3, whole_c) writes one table with `wrdata` (one time
-column, named vectors) and names an expectation file.  This script reads both and prints
+column, named vectors) and names an expectation file. This script reads both and prints
 
     errors = N          wrong outcomes (the judged figure)
 
 plus diagnostic lines that are not figures (they start with '#' and hold no '=').
 
-For every comparator strobe (rising edge of `clk`) the readout's own outputs say what was read:
-`sel0..sel3` (rows selected), `masked` (priming frame: events are suppressed) and `ev0`, `ev1`
-(the events the readout reports, after masking).  The truth comes from the pixel nodes:
-the inputs of column c in a read of rows R are PD(r,c) and S(r,c) for r in R (in C mode S is the
-right neighbour's PD through MOD).  They are sampled at the end of the signal read, the last
-falling edge of `az` before the strobe, and, for intensity, at the strobe (reference read):
+For every comparator strobe (rising edge of `clk`) the readout's own outputs, registered at the
+end of the strobe tick and held for one tick, say what was read: `evr1 evr0` (ev_row: the row, or
+the first row of the pair in C mode), `masked` (a priming frame: events are suppressed) and
+`ev0`, `ev1` (the events it reports). The truth comes from the pixel nodes: the inputs of column
+c in a read of rows R are PD(r,c) and S(r,c) for r in R (in C mode S is the right neighbour's PD
+through MOD). They are sampled at the end of the signal read, where `cb` falls before the slot's
+auto-zero ends (`az` falls one tick later, after the reset has begun), and, for intensity, at the
+strobe (reference read):
 
     contrast (T, C) = max(inputs at signal) - min(inputs at signal)
     intensity (I)   = max(inputs at strobe) - min(inputs at signal)
 
-An event is true when the contrast (or intensity) exceeds the input-referred threshold.  A read
-whose truth lies within `guard_mv` of the threshold is a scene error: the bench must not make one.
-A masked (priming) read holds no valid exposure by design: only its masking is judged.
-The expectation file lists every strobe in order, with the mode, rows, masked flag and the
-intended event of each column, and the threshold and gain (vth_mv, gain; vth_mv_I, gain_I for
-I mode where they differ); a strobe whose truth differs from the intended event is a scene
-error, a reported event that differs from the truth is a wrong outcome, and in a masked strobe any
-reported event is a wrong outcome.  In I mode the VGA's differential output at the strobe holds
-gain * (intensity - threshold); divided by the gain, plus the threshold, it must lie within
-`itol_mv` + `itol_pct` of the intensity.
+An event is true when the contrast (or intensity) exceeds the input-referred threshold. A read
+whose truth lies within `guard_mv` of the threshold is a scene error; so is a truth that differs
+from the intended event of the expectation file. A reported event that differs from the truth is
+a wrong outcome, and so is any event in a masked strobe (whose exposure is not judged). In I mode
+the extractor's vmin at the signal read must lie within `vmin_mv` (10 mV) of the lowest input
+(F16); the VGA output's linear range at gain 1 is printed, not judged.
 
 A missing or garbled file, a missing vector, or a strobe count that differs from the expectation
 raises an error (exit 2): a check that can't run is no pass.
 """
-import math
 import sys
 
-LOGIC_HIGH = 0.6  # logic vectors are 1.2 V levels; half of vddl
+LOGIC_HIGH = 0.6   # logic vectors are 1.2 V levels; half of vddl
 EV_DELAY = 375e-9  # strobe rise to the middle of the readout's one-tick event outputs (4 MHz)
+VMIN_MV = 10.0     # I mode: vmin against the lowest input at the signal read (F16)
+LIN_MV = 30.0      # I mode: VGA output within 30 mV + 3% of gain * (intensity - threshold)
+LIN_PCT = 3.0
 
 
 class ScoreError(Exception):
@@ -91,7 +91,11 @@ def read_expect(path):
         if len(f) != 5 or f[0] not in ("I", "T", "C") or not f[1].isdigit() \
                 or f[2] not in "01" or f[3] not in "01" or f[4] not in "01":
             raise ScoreError(f"{path}:{k}: bad strobe line '{ln}'")
-        strobes.append((f[0], tuple(int(c) for c in f[1]), int(f[2]), int(f[3]), int(f[4])))
+        rows = tuple(int(c) for c in f[1])
+        if len(rows) != (2 if f[0] == "C" else 1) or (f[0] == "C" and rows[1] != rows[0] + 1) \
+                or max(rows) > 3:
+            raise ScoreError(f"{path}:{k}: bad rows '{f[1]}' for mode {f[0]}")
+        strobes.append((f[0], rows, int(f[2]), int(f[3]), int(f[4])))
     for key in ("vth_mv", "gain", "guard_mv"):
         if key not in params:
             raise ScoreError(f"{path}: parameter {key} missing")
@@ -133,37 +137,53 @@ def at(t, x, when):
     return x[lo] + (x[hi] - x[lo]) * (when - t[lo]) / (t[hi] - t[lo])
 
 
+def linear_range(points, tol_v=LIN_MV * 1e-3, tol_pct=LIN_PCT):
+    """Largest intensity up to which every read's output matches it: points are (intensity,
+    output/gain + threshold). Returns (range, first intensity off it or None)."""
+    best, off = 0.0, None
+    for truth, vout in sorted(points):
+        if abs(vout - truth) > tol_v + tol_pct / 100.0 * abs(truth):
+            off = truth
+            break
+        best = truth
+    return best, off
+
+
 def score(cols, params, strobes, columns=(0, 1)):
     """Return (errors, report lines)."""
     t = need(cols, "time")
-    clk, az = need(cols, "clk"), need(cols, "az")
+    clk, az, cb = need(cols, "clk"), need(cols, "az"), need(cols, "cb")
     guard = params["guard_mv"] * 1e-3
-    itol = params.get("itol_mv", 30.0) * 1e-3
-    itol_pct = params.get("itol_pct", 3.0) / 100.0
+    vmin_tol = params.get("vmin_mv", VMIN_MV) * 1e-3
     strobe_t = edges(t, clk, rising=True)
     az_fall = edges(t, az, rising=False)
-    report = []
+    cb_fall = edges(t, cb, rising=False)
+    report, lin = [], []
     if len(strobe_t) != len(strobes):
         raise ScoreError(f"{len(strobe_t)} strobes in the run, {len(strobes)} expected")
     errors = 0
     for n, (ts, exp) in enumerate(zip(strobe_t, strobes)):
         mode, rows, masked_exp, *ev_exp = exp
-        # the threshold and gain of the mode (I mode may run at another gain)
         vth = params.get(f"vth_mv_{mode}", params["vth_mv"]) * 1e-3
         gain = params.get(f"gain_{mode}", params["gain"])
-        before = [x for x in az_fall if x < ts]
-        if not before:
+        az_before = [x for x in az_fall if x < ts]
+        if not az_before:
+            raise ScoreError(f"strobe {n} at {ts:g}: no auto-zero before it")
+        cb_before = [x for x in cb_fall if x < az_before[-1]]
+        if not cb_before:
             raise ScoreError(f"strobe {n} at {ts:g}: no signal read before it")
-        tsig = before[-1] - 1e-9
-        sel = tuple(r for r in range(4) if at(t, need(cols, f"sel{r}"), ts) > LOGIC_HIGH)
-        # the readout registers ev, ev_masked and ev_valid at the clock edge that ends the
-        # strobe tick and holds them for one tick: read them in the middle of that tick
+        tsig = cb_before[-1] - 1e-9
+        # the readout registers ev, ev_masked, ev_row and ev_valid at the clock edge that ends
+        # the strobe tick and holds them for one tick: read them in the middle of that tick
         t_ev = ts + EV_DELAY
+        first = 2 * int(at(t, need(cols, "evr1"), t_ev) > LOGIC_HIGH) \
+            + int(at(t, need(cols, "evr0"), t_ev) > LOGIC_HIGH)
+        read = (first, first + 1) if mode == "C" else (first,)
         masked = int(at(t, need(cols, "masked"), t_ev) > LOGIC_HIGH)
-        line = f"# strobe {n} t:{ts*1e6:.3f}us {mode} rows:{''.join(map(str, sel))}"
-        if sel != rows:
+        line = f"# strobe {n} t:{ts*1e6:.3f}us {mode} rows:{''.join(map(str, read))}"
+        if read != rows:
             errors += 1
-            report.append(line + f" ERROR rows {rows} expected")
+            report.append(line + f" ERROR rows {''.join(map(str, rows))} expected")
             continue
         if masked != masked_exp:
             errors += 1
@@ -179,29 +199,34 @@ def score(cols, params, strobes, columns=(0, 1)):
             want = int(truth > vth)
             line += f" | c{c} truth:{truth*1e3:.1f}mV ev:{ev}"
             if masked_exp:
-                pass  # a priming read holds no valid exposure: only the masking is judged
-            elif abs(truth - vth) < guard:
+                if ev:
+                    errors += 1
+                    line += " ERROR event in a masked frame"
+                continue
+            if abs(truth - vth) < guard:
                 errors += 1
                 line += " ERROR scene within guard band"
             elif want != ev_exp[c]:
                 errors += 1
                 line += " ERROR scene misses its intent"
-            if masked_exp:
-                if ev:
-                    errors += 1
-                    line += " ERROR event in a masked frame"
-            elif ev != want:
+            if ev != want:
                 errors += 1
                 line += " ERROR wrong outcome"
-            if mode == "I" and not masked_exp:
-                # the VGA output holds gain * (intensity - threshold): the threshold charge
-                # is taken off in the transfer
+            if mode == "I":
+                vmin = at(t, need(cols, f"vmin{c}"), tsig)
+                line += f" vmin-low:{(vmin - min(ins_sig))*1e3:+.1f}mV"
+                if abs(vmin - min(ins_sig)) > vmin_tol:
+                    errors += 1
+                    line += " ERROR vmin off the lowest input"
                 vout = at(t, need(cols, f"vo{c}"), ts) / gain + vth
                 line += f" vout/gain+vth:{vout*1e3:.1f}mV"
-                if abs(vout - truth) > itol + itol_pct * abs(truth):
-                    errors += 1
-                    line += " ERROR vout off the intensity"
+                if gain == 1:
+                    lin.append((truth, vout))
         report.append(line)
+    if lin:
+        best, off = linear_range(lin)
+        report.append(f"# VGA output linear at gain 1 up to {best*1e3:.0f} mV of intensity"
+                      + (f" (first read off it: {off*1e3:.0f} mV)" if off is not None else ""))
     return errors, report
 
 

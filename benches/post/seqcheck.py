@@ -14,7 +14,8 @@ This script reads the deck's table (wrdata: one time column, named vectors) and 
 with diagnostics (lines starting with '#', holding no '=').
 
 For every strobe (rising edge of `clk`) the code of the signal phase is read from the readout's
-code outputs `code0..code4` and `half` at the end of the signal read (last falling edge of `az`),
+code outputs `code0..code4` and `half` at the end of the signal read, where `cb` falls before the
+slot's auto-zero ends (`az` falls one tick later, when the code is already back at 0),
 and the settled VGA output of each column (`vo0`, `vo1`) at the strobe.  The contrast the test row
 applies at code k is  x = LSB * k - LSB/2 * half  (the reference phase holds both inputs on the
 base tap).  A straight line through (x, vo) of each column and ramp gives the threshold T where
@@ -27,6 +28,7 @@ A missing or garbled table, a missing vector, done low at the end, or fewer than
 ramp raise an error (exit 2).
 """
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -72,14 +74,16 @@ def check(cols):
     t = need(cols, "time")
     strobes = edges(t, need(cols, "clk"), rising=True)
     az_fall = edges(t, need(cols, "az"), rising=False)
+    cb_fall = edges(t, need(cols, "cb"), rising=False)
     if at(t, need(cols, "done"), t[-1]) <= LOGIC_HIGH:
         raise ScoreError("the sequencer is not done at the end of the run")
     ramps = {0: [], 1: []}
     for ts in strobes:
-        before = [x for x in az_fall if x < ts]
-        if not before:
+        az_before = [x for x in az_fall if x < ts]
+        cb_before = [x for x in cb_fall if az_before and x < az_before[-1]]
+        if not cb_before:
             raise ScoreError(f"strobe at {ts:g}: no signal read before it")
-        tsig = before[-1] - 1e-9
+        tsig = cb_before[-1] - 1e-9
         k = bits(cols, [f"code{i}" for i in range(4, -1, -1)], tsig)
         h = int(at(t, need(cols, "half"), tsig) > LOGIC_HIGH)
         ramps[h].append((k, LSB * k - LSB / 2 * h, ts))
@@ -106,12 +110,29 @@ def check(cols):
     return worst, gap, report
 
 
+def cpu_line(log_path, cols):
+    """'#' line with the run's CPU time per simulated us, from ngspice's rusage in the run log."""
+    try:
+        text = open(log_path, errors="replace").read()
+    except OSError as e:
+        raise ScoreError(f"cannot read {log_path}: {e}")
+    m = re.search(r"^Total analysis time \(seconds\) = (\S+)", text, re.M)
+    if not m:
+        raise ScoreError(f"{log_path}: no analysis time")
+    us = need(cols, "time")[-1] * 1e6
+    cpu = float(m.group(1))
+    return f"# seq: {cpu:.0f} CPU-s for {us:.1f} us simulated, {cpu / us:.2f} CPU-s per simulated us"
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: seqcheck.py TABLE", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: seqcheck.py TABLE [RUN_LOG]", file=sys.stderr)
         return 2
     try:
-        worst, gap, report = check(read_table(argv[1]))
+        cols = read_table(argv[1])
+        worst, gap, report = check(cols)
+        if len(argv) == 3:
+            report.append(cpu_line(argv[2], cols))
     except ScoreError as e:
         print(f"seqcheck: {e}", file=sys.stderr)
         return 2

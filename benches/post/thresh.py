@@ -21,8 +21,9 @@ The tester (test source and sequencer, F5) sees the threshold only as two trip c
 code k of the base ramp whose contrast LSB*k exceeds T, and that of the half-LSB ramp, whose
 contrast is LSB*k - LSB/2 (its base tap is half an LSB higher).  No trip by code 31 reports 31.
 The two codes bound T to an interval of LSB/2; its middle is the tester's estimate T_est.  The
-trim code (4 bits, steps of STEP input-referred at gain 4, the mid tap at 7.5 steps) is the one
-that brings T_est nearest the target, for the sign of dT/dcode that the bench measured.
+trim level (-8..+8, TRIM_STEP a level input-referred at gain 4) is the one that brings T_est
+nearest the target, for the sign of dT/dlevel that the bench measured; trim_pins gives the
+column's enable and 4-bit code for it (level 0: enable low).
 """
 import math
 
@@ -30,9 +31,8 @@ from score import ScoreError, at, edges
 from seqcheck import fit_zero
 
 LSB = 2.5e-3          # test source code step, V (tsrc)
-STEP = 3.2e-3         # trim step input-referred at gain 4, V (thref 4/375 of vref, 1:4 caps)
-TRIM_MID = 7.5        # the mid tap (trim_en low) in trim steps
-TRIM_MAX = 15
+TRIM_STEP = 3.111e-3  # trim level input-referred at gain 4, V (thref 7 of 675 units, 1:4 caps)
+TRIM_LEVELS = 8       # levels -8..+8
 CODE_MAX = 31         # last code of a sequencer ramp
 SETTLE = 200e-9       # strobe rise to the reading of q (and of a late vo), inside the strobe tick
 
@@ -71,16 +71,18 @@ def read_slot(cols, ts, vo="vo", q="q", q_level=None, vo_delay=SETTLE):
     return v, int(at(t, qv, ts + SETTLE) > lv)
 
 
-def signal_time(cols, ts, az="az", level=None, early=20e-9):
-    """End of the slot's signal read: the last falling edge of az before the strobe, less
-    `early` (the reset, or the test source's code 0, starts on the same clock edge)."""
+def signal_time(cols, ts, az="az", cb="cb", level=None, early=20e-9):
+    """End of the slot's signal read: the last falling edge of cb before the last falling edge
+    of az before the strobe, less `early`.  az is held one tick past the signal read, into the
+    reset, which starts with cb's fall (as does the test source's code 0)."""
     t = need(cols, "time")
-    a = need(cols, az)
+    a, b = need(cols, az), need(cols, cb)
     lv = level if level is not None else 0.5 * max(a)
-    before = [x for x in edges(t, a, rising=False, level=lv) if x < ts]
-    if not before:
+    az_before = [x for x in edges(t, a, rising=False, level=lv) if x < ts]
+    cb_before = [x for x in edges(t, b, rising=False, level=lv) if az_before and x < az_before[-1]]
+    if not cb_before:
         raise ThreshError(f"strobe at {ts:g}: no signal read before it")
-    return before[-1] - early
+    return cb_before[-1] - early
 
 
 def contrast(cols, names, when):
@@ -171,25 +173,31 @@ def tester_estimate(k1, k2, lsb=LSB, last=CODE_MAX):
     return 0.5 * (lo + hi)
 
 
-def trim_slope(vo_untrimmed, vo_trimmed, slope, code):
-    """dT/dcode (V per trim code) from one contrast read untrimmed (the mid tap) and with
-    trim code `code`: the threshold moved by -(vo_trimmed - vo_untrimmed)/slope."""
-    if code == TRIM_MID:
-        raise ThreshError("the trim code of the sign slot is the mid tap")
-    if slope <= 0:
-        raise ThreshError("no gain")
-    d = -(vo_trimmed - vo_untrimmed) / slope / (code - TRIM_MID)
+def trim_pins(level):
+    """Enable and 4-bit code of a trim level: level 0 is enable low; with the enable high, code
+    c < 8 is level c - 8 and c >= 8 is level c - 7."""
+    if not -TRIM_LEVELS <= level <= TRIM_LEVELS:
+        raise ThreshError(f"trim level {level} outside -{TRIM_LEVELS}..+{TRIM_LEVELS}")
+    if level == 0:
+        return 0, 0
+    return 1, level + 8 if level < 0 else level + 7
+
+
+def trim_slope(vo_untrimmed, vo_trimmed, slope, level):
+    """dT/dlevel (V per level) from one contrast read at level 0 and one at `level`: the
+    threshold moved by -(vo_trimmed - vo_untrimmed)/slope."""
+    if level == 0 or slope <= 0:
+        raise ThreshError("the sign slot needs a nonzero level and a gain")
+    d = -(vo_trimmed - vo_untrimmed) / slope / level
     if d == 0:
         raise ThreshError("the trim does not move the threshold")
     return d
 
 
-def trim_code(t_est, dt_dcode, target=40e-3, step=STEP):
-    """The trim code (0..15) whose nominal step brings t_est nearest the target; dt_dcode gives
-    the sign of the threshold's move per code (only its sign is used: the tester knows the
-    nominal step, not this column's)."""
-    if dt_dcode == 0 or not math.isfinite(dt_dcode):
+def tester_level(t_est, dt_level, target=40e-3, step=TRIM_STEP):
+    """The level whose nominal step brings t_est nearest the target; only the sign of dt_level
+    is used (the tester knows the nominal step, not this column's)."""
+    if dt_level == 0 or not math.isfinite(dt_level):
         raise ThreshError("trim direction unknown")
-    s = step if dt_dcode > 0 else -step
-    c = math.floor(TRIM_MID + (target - t_est) / s + 0.5)
-    return min(max(c, 0), TRIM_MAX)
+    s = step if dt_level > 0 else -step
+    return min(max(math.floor((target - t_est) / s + 0.5), -TRIM_LEVELS), TRIM_LEVELS)
