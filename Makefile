@@ -4,8 +4,8 @@
 #   make scenes     regenerates the scene files (benches/gen, tests/cases) from benches/scenes.py
 #   make test       the project's own tests: measurement code, logic bench
 #   make signoff    signoff run on every configuration in signoff/
-#   make <bench>    one bench at typical through signoff sim (e.g. make vga_gain); the long
-#                   whole-pair benches (whole3, whole_c, seq, offset) run from benches/long.toml
+#   make <bench>    one bench at typical through signoff sim (e.g. make vga_gain, make whole_c);
+#                   make whole_c and make offset run from benches/long.toml (too long for CI)
 CONFIG  ?= signoff/bectra.toml
 CORNER  ?= tt
 # the system's Python 3 with Debian's pytest (installed by `make test` when missing)
@@ -18,10 +18,8 @@ include mk/*.mk
 
 build: rtl-cosim
 
-LONG    ?= benches/long.toml
-
 demo: build
-	signoff sim $(LONG) whole3 --corner tt
+	signoff sim $(CONFIG) whole3 --corner tt
 
 scenes:
 	$(PYTHON) benches/scenes.py
@@ -39,12 +37,13 @@ signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/work-*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-BENCHES = trim vga_gain vga_loop bias_start noise tie pixel_write ls_rst clamp comp tsrc logic
-LONG_BENCHES = whole3 whole_c seq offset
+BENCHES = whole3 seq trim vga_gain vga_loop bias_start noise tie pixel_write \
+          ls_rst clamp comp tsrc logic kick pixel_droop
+LONG    ?= benches/long.toml
+LONG_BENCHES = whole_c offset
 .PHONY: $(BENCHES) $(LONG_BENCHES)
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
-# long benches (tens of minutes a corner), outside CI: benches/long.toml
 $(LONG_BENCHES): build
 	signoff sim $(LONG) $@ --corner $(CORNER)
 
