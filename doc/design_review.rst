@@ -6,10 +6,15 @@ the plan; the findings F1 to F17 are theirs. A second review of the plan added t
 The changes made while building it (phase lengths, line-pair enables, the VGA's twin banks and
 I-mode side, the clamp at a stated photocurrent, the fixed C-mode pairs) were reviewed once more by
 a reviewer who saw only the specification, the plan and doc/interfaces.md: findings R1 to R7.
+The review of the first landing gave L1 to L11 and the review of the plan's revision 4 V1 to V7;
+the changes made while building revision 4 (4-tick phases, vn and vp held at the rails, loser
+clamps, the pixel's capacitances, the 17-level trim, az-pulse priming) were reviewed by a reviewer
+who saw only the specification, the plan and a list of those changes: findings Q1 to Q6, by
+reading and hand calculation.
 Each row names the failing case in short, its severity, the fix in the design and the bench or run
 that covers it, with its status in this tree. "Open" means the covering bench is not built or not
 yet run at every corner it needs; such rows stand in ``signoff/pending``. "By hand" means a long
-whole-pair bench of ``benches/long.toml`` (make whole3, make whole_c, make seq, make offset),
+bench of ``benches/long.toml`` (make whole_c, make offset; whole3 and seq now run in CI),
 outside CI for its CPU time.
 
 .. list-table::
@@ -146,34 +151,29 @@ outside CI for its CPU time.
        selected row conduct backwards between the lines and the park (hand analysis: losers
        pulled to about PD + |Vgsp|, vmax may follow a lower input at ff, 85 C).
      - blocks a row (by hand analysis)
-     - Not taken yet: the tie bench simulates the parked scheme with both selects on and gives
-       tie errors within 1 mV and step errors within 2.8 mV at all four corners (schematic); a
-       phase-gated select (seln in W and write, selpb in L) with floating vn/vp is the proposed
-       alternative, to be weighed with R2.
-     - ``tie`` bench, every corner in CI; open until a hot fast crossing is run
+     - Phase-gated selects (seln in W and the write, selpb in L), no parks; vn and vp held at the
+       rails outside their phase (a floating line made a read depend on the previous row).
+     - ``tie`` bench, every corner in CI and at the crossings: met
    * - R2
      - The parks make vn swing 0.9 to 1.25 V and vp 0.4 to 0.6 V at every W/L change (four swings
        in a C slot, not two): the reason the phases need 1.5 us, and settle_c reads 7.0 us.
      - blocks a row (settle_c)
-     - Open: with R1's fix and the vp tail held through the C-mode reset, the reviewer's estimate
-       is a 16-tick (4.0 us) C slot. Not yet tried; settle_c stays unmet in the pending list and
-       no attempt towards out-of-reach is claimed.
-     - ``whole_c`` settle figure (by hand); ``tie`` settle_w/settle_l figures
+     - Phase-gated selects, loser clamps and 3 uA tails: W and L settle in 0.79 and 0.98 us at
+       ss_hot, a 20-tick C slot (not the estimated 16).
+     - ``tie`` settle figures (CI); ``whole_c`` settle figure (benches/long.toml): pending
    * - R3
      - At about 15 s of CPU per simulated us, seq (up to 50 slots), whole_c and whole3 cost 380 CPU
        minutes or more, and offset 48 runs more: far beyond CI's 120 minutes.
      - blocks CI
-     - The whole-pair benches left CI for benches/long.toml (make targets, recorded); faster
-       phases (R2), split ramps and a saved operating point are the ways back.
+     - whole3 and seq back in CI; whole_c and offset remain in benches/long.toml (L1).
      - CPU table in the datasheet; signoff/pending
    * - R4
      - C mode never reads the (1,2) neighbourhood although both rows are drawn: an edge between
        rows 1 and 2 never raises an event.
      - blocks C-mode coverage
-     - Open: the readout keeps fixed pairs (its header explains the unequal exposure of (1,2) in
-       a 4-row column); alternating (1,2) frames with their own reset schedule and priming is
-       later work.
-     - readout Icarus bench (fixed pairs, in CI)
+     - Pairings alternate frame by frame with a reset schedule that starts both rows of a pair
+       together (L8).
+     - readout Icarus bench (in CI); whole3 C segment: met at tt
    * - R5
      - VAB set at 30 pA moves the clamp by n*kT/q*ln10 per decade: a 300 pA pixel clamps near
        1.18 V, under the 1.25 V WTA floor at ss, 0 C.
@@ -193,3 +193,152 @@ outside CI for its CPU time.
      - degrades margin
      - Open: a fixed 1 to 2 unit twin or an OTA above 70 dB.
      - ``vga_gain``, ``noise`` (CI)
+   * - L1
+     - The whole pair cost 15 to 55 CPU-s per simulated us, so whole3, whole_c, seq and offset
+       ran outside CI and seven rows had no CI figure.
+     - blocks rows
+     - KLU at pivrel 0.5 in every whole-pair deck, XSPICE's trtol at 2, the readout's pins
+       through 1 kOhm in place of stdcell buffers, 16 to 24-tick slots, scenes cut to what their
+       rows need, priming by short az pulses; every whole-pair bench in ``signoff/bectra.toml``
+       and printing its CPU-s per simulated us. A cheaper test-source string was tried and
+       dropped (doc/failures.md).
+     - open: whole3 (tt) and seq (every corner) in CI; whole_c and offset in benches/long.toml, rows pending
+   * - L2
+     - Test mode had no priming: the first ramp tripped at its second slot.
+     - blocks a row (seq_code)
+     - Ten one-tick az pulses after every start and mode entry, test mode included, before the
+       first unmasked decision.
+     - readout Icarus bench (priming count, in CI); ``seq`` (every corner, CI): open: at tt the first slot after priming trips at once (+9.5 mV at code 14, 35 mV)
+   * - L3
+     - The test path read about 56 mV for the programmed 40 mV; the normal path was never
+       measured.
+     - blocks rows
+     - ``offset`` prints t_test_mv, t_norm_mv and path_diff_mv for every corner and sample;
+       project row path_diff (0.5 mV at nominal, tt).
+     - ``offset`` (CI): open: offset over 30 CPU-min a run, no figure; seq at tt reads the test path about 30 mV low
+   * - L4
+     - The seq bench's transient ended before its ramps did.
+     - blocks a row
+     - Transient sized from the 4 us slot and the expected trips (start code 14, 48 us);
+       seqcheck fails when the sequencer is not done.
+     - ``seq`` (CI): open: at tt the half-LSB ramp never trips (L3), so the sequencer is not done in 48 us
+   * - L5
+     - A C-mode row pair took 28 ticks (7 us) from select to decision.
+     - blocks a row (settle_c)
+     - 16-tick C slot (3-tick phases) with phase-gated selects and vn, vp floating outside their
+       phase.
+     - ``whole_c`` settle_us at ss_hot and ss_cold (CI), ``tie`` settle figures: 19 ticks plus the decision by the slot table (about 4.76 us); whole_c outside CI and the group not drawn: pending
+   * - L6
+     - Trim rows met only at exact equality.
+     - blocks rows
+     - 17 levels per column, nominal step 3.111 mV (7:18 of a threshold code).
+     - ``trim`` (every corner, CI): met at tt on the 675-unit string; the two-branch divider met every corner
+   * - L7
+     - I mode at gain 1: the VGA output saturates near 0.9 V of intensity and was scored as
+       wrong although every event was right.
+     - blocks a row as scored
+     - Events judged at every exposure; F16 judged on vmin against the lowest input (10 mV); the
+       output's linear range at gain 1 printed.
+     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stays 248 and 54 mV above PD at 1.3 and 1.0 V (F16)
+   * - L8
+     - C mode read only fixed pairs: an edge between rows 1 and 2 never fired.
+     - blocks C-mode coverage
+     - Pairings alternate frame by frame with a reset schedule that starts both rows of every
+       read pair together.
+     - readout Icarus bench; ``whole_c`` C segment (rows 1|2 edge in a pairing-B frame): readout bench met; whole3 C segment at tt: the (1,2) edge fires in both columns (130.7 mV read)
+   * - L9
+     - Bright patches lit with tens of nA sat 0.15 to 0.3 V under the clamp; the columns
+       differed by 23 mV at the clamp.
+     - blocks a row (main_all under mismatch)
+     - Scenes bring a patch to the clamp with the gap's charge and then hold the photocurrent a
+       real frame would have (at most 300 pA) through the read.
+     - ``whole_c`` C segment (every corner, CI); clamp spread over 12 seeds: bench fixed (the left neighbour now sees the read kicks); 12-seed clamp spread at ss_hot in doc/crossings.md
+   * - L10
+     - Style: port summaries and paragraph comments at the top of cells and the readout.
+     - minor
+     - The readout opens with one sentence; the cells keep their reasons beside the devices.
+     - read at review: ext, pixel and the readout cut to labels and reasons; the other cells open
+   * - L11
+     - T mode: the read kicks PD three times as far as S; a still pixel read 14.5 mV from its
+       stored S.
+     - blocks a row (main_all)
+     - S 59 fF and a 32 fF cmim on PD (kicks agree within 1 to 3%); vn and vp held at the rails outside their phase
+     - ``kick`` bench; ``whole_c`` and ``whole3`` T segments: kick_still 0.29 / 0.56 / 0.97 / 1.06 mV at tt, ss_hot, ss_cold, ff_cold (met); whole-pair T segment not yet judged
+   * - V1
+     - I mode: a dark row after a bright one needs vp to rise 1.25 V in L_sig.
+     - blocks a row (main_tt)
+     - vp sits at vdd before every L phase, so no preset is needed (tie dark_mv -0.07 to -0.36 mV)
+     - ``whole3`` I segment (bright then dark rows): tie met at four corners; whole3 I segment at tt: a dark row after a bright one reads 236 mV for 100 mV (the I-mode read kick, open)
+   * - V2
+     - Ungated test-row selects pull the floating vn in L_sig.
+     - blocks rows
+     - tseln in the W phases only, tselp in the L phases only (readout; offset bench's own
+       sequence).
+     - readout Icarus bench; ``seq``, ``offset``: readout bench met; seq gives no figure (L3)
+   * - V3
+     - One trim enable for both columns.
+     - blocks a row
+     - tena and tenb, one per column.
+     - ``trim`` (one column at level 0 while the other is at -8 and +8): met at tt; every corner in CI
+   * - V4
+     - Codes 7 and 8 were 14 units apart.
+     - blocks a row (trim_step)
+     - The 17-level word; the trim bench walks adjacent levels.
+     - ``trim``: met at tt; every corner in CI
+   * - V5
+     - Up to four RST lines fell onto VAB on one edge.
+     - degrades margin
+     - Falls split over the two reset ticks, at most two lines an edge.
+     - readout Icarus bench (at most two falls a tick): met
+   * - V6
+     - The CI table left out priming and the drawn group.
+     - degrades margin (CI aim)
+     - Priming by ten one-tick az pulses (4.75 us); CI time measured.
+     - CI log: CI time in the closing note of this tree
+   * - V7
+     - A T slot of 6 to 6.5 us gives a 1.5x frame-time margin, not 2x.
+     - minor
+     - The T slot is now 24 ticks (6 us): 128 rows in 0.77 ms of a 1.25 ms frame, 1.6x.
+     - by calculation
+   * - Q1
+     - Review of the changed plan (revision 5 of the build): the 22-tick C slot gives 5.25 us
+       from select to decision, over settle_c's 5 us, and the L phase is 0.19 us slower than W.
+     - blocks a row (settle_c)
+     - L phases cut to 4 ticks (the tie bench's 0.98 us at ss_hot is inside 4 ticks, read error
+       0.45 mV at ss_hot): a 20-tick C slot, 19 ticks plus the decision from select. A tail boost
+       and merging sel into the first W tick, the reviewer's further means, are not tried.
+     - ``whole_c`` settle_us at ss_hot and ss_cold (CI), ``tie`` read_l_mv: pending (whole_c outside CI)
+   * - Q2
+     - I mode, a bright row (PD 0.2 V) after a dark one at ss: vp must fall about 1.95 V from vdd,
+       about 1.3 to 1.5 us against a 5-tick L_sig.
+     - blocks a row (by hand analysis)
+     - I-mode L_sig kept at 5 ticks; the tie bench's I1 case (PD 0.25 V) lies below vmin's range
+       and is not judged. Open: a bench case at ss_hot and ss_cold.
+     - ``whole3`` I segment (tt only): open: at tt vmin stays 248 mV above PD at 1.3 V of exposure
+   * - Q3
+     - The PD/S kick balance is shown with the bench photodiode at 28 fF only; about 0.19 mV of
+       T-mode error per fF of photodiode, +-1 mV for +-20% of junction capacitance, which the
+       threshold budget has no line for.
+     - degrades margin
+     - Open: a kick bench case at 22.4 and 33.6 fF, and a budget line.
+     - ``kick`` (28 fF only)
+   * - Q4
+     - Test mode after power-up: the first decisions come about 10 us after start, while the bias
+       may take up to 20 us to start.
+     - degrades margin (seq_code after power-up)
+     - Open: a power-up wait or bias-ready flag before priming. The seq bench starts from the
+       supplies' ramp, so it shows the case as built.
+     - ``seq`` (CI): open: at tt the first test slot trips at once
+   * - Q5
+     - Frame-time margins at 800 fps: T 128 x 7.5 us = 1.30x, I 1.86x, C 3.55x (the plan stated
+       1.5x and 2x).
+     - degrades margin
+     - With 4-tick L phases: T 128 x 7.0 us = 0.90 ms, 1.40x; I 1.86x; C 64 x 5.0 us, 3.9x.
+       Stated in the datasheet.
+     - by calculation
+   * - Q6
+     - The plan's simulated time per segment is stale for the longer slots.
+     - minor
+     - Listed misses: whole3_i 45.2 us (40), whole_c_t 110.9 us (100), whole_c_c 53.4 us (50);
+       printed by ``make scenes`` and by each whole-pair bench, in signoff/pending.
+     - ``tests/test_scenes.py``

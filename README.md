@@ -16,67 +16,68 @@ event threshold without light, so that a tester can set the static 4-bit thresho
    (bench)                   ├─ b1 bb1  (odd rows)  ─┼─► ext: current-mode max (W phase) ──┼─ vmax ─┐
                              └─ vn vp (common-source)┘        and min (L phase), write      ├─ vmin ─┤
  tsrc: rppd string, 32:1 tree ─► ext's test row (>= 100 unit devices per input) on b0/bb0   │        │
- thref: 375-unit rppd divider: threshold and trim levels ─► vga: SC CDS, gain 1/2/4/8 ◄─────┘────────┘
+ thref: 675-unit rppd divider: threshold and trim levels ─► vga: SC CDS, gain 1/2/4/8 ◄─────┘────────┘
  bias: beta multiplier + start-up, unit gates, VAB clamp level      └─► comp (StrongARM) ─ls_dn─► event[j]
 ```
 
 ## Results
 
-Schematic-level figures (no block is drawn yet), all from one run of `signoff run
-signoff/bectra.toml` on this tree (the run that CI repeats; nominal corners, no mismatch sample).
-Every limit is the specification's, locked in `signoff/bectra.limits.toml`, or the project's own
-(from the architecture's block budgets and the design review). Rows not met stand in
-`signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN, not a sign-off.
+Schematic-level figures (no block is drawn yet). The block rows come from `signoff sim` runs of
+each bench at the corners named, on this tree; `signoff run signoff/bectra.toml` (what CI runs)
+repeats them at every corner, and its table (`build/signoff/bectra/spec/table.md`) is the
+record. The whole-pair figures come from runs by hand at tt. Every limit is the specification's,
+locked in `signoff/bectra.limits.toml`, or the project's own (block budgets, design review). Rows
+not met stand in `signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN,
+not a sign-off.
 
-| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.58 / -0.23 / -0.18 / -0.15 | -0.25 / -0.17 / -0.17 / -0.18 | -0.13 / -0.14 / -0.16 / -0.22 | -1.24 / -0.37 / -0.15 / -0.10 | met |
-| vga_pm (deg, gain-1 loop) | >= 55 | 89.7 | 89.8 | 89.8 | 89.7 | met |
-| cmfb_pm (deg) | >= 45 | 83.2 | 83.2 | 83.0 | 83.3 | met |
-| bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | | met |
-| trim_span_lo (mV) | <= -24 | -23.993 | -23.9995 | -23.995 | -23.728 | unmet |
-| trim_span_hi (mV) | >= 24 | 23.999 | 23.995 | 23.992 | 23.850 | unmet |
-| trim_step (mV) | <= 3.2 | 3.20007 | 3.1998 | 3.1993 | 3.1864 | unmet (tt) |
-| noise (mV rms, .noise estimate, stretch) | < 1.5 | 1.87 | 2.10 | 1.76 | 1.78 | stretch, unmet |
-| main_tt, main_all, settle_c, power, seq_code | | | | | | whole-pair benches outside CI: pending |
-| offset_untrim, thr_err_trim_tr | | | | | | offset bench outside CI, no figure yet: pending |
-| thr_err_trim, model_agree, logic_bench, flow rows | | | | | | not built: pending |
+| row (specification) | limit | figure (schematic) | status |
+|---|---|---|---|
+| trim_span_lo / trim_span_hi / trim_step (mV) | <= -24 / >= 24 / <= 3.2 | -24.866 / +24.868 / 3.113 (tt) | met at tt; the 17-level trim met at every corner with the two-branch divider (-24.69 to -24.89 / +24.75 to +24.89 / 3.111 to 3.116) |
+| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.83 / -0.38 / -0.27 / -0.17 (tt, 20-tick slot) | met at tt |
+| vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 89.7 to 89.8 / 83.0 to 83.5 (four corners and the crossings) | met |
+| bias_start (us) | <= 20 | 0 | met |
+| logic_reset (unknown outputs) | 0 | 0 | met |
+| main_tt (wrong outcomes, whole3, tt) | 0 | I segment 4 (vmin range and I-mode read kicks), C segment 4 with the old left-neighbour model | unmet: pending |
+| seq_code (codes) | within +-1 | no figure: the sequencer is not done in 48 us, the test path reads about 30 mV low | unmet: pending |
+| main_all, settle_c, power | | whole_c runs outside CI (benches/long.toml) | pending |
+| offset_untrim, thr_err_trim_tr | | offset bench over 30 CPU-min a run, outside CI | pending |
+| noise (mV rms, .noise estimate, stretch) | < 1.5 | 1.91 (tt) | stretch, unmet |
+| thr_err_trim, model_agree, logic_bench, flow rows | | not built | pending |
 
-| project row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| extractor tie error W, k = 2 / 4 (mV) | within +-2 | 0.26 / 0.16 | -0.01 / 0.14 | 0.57 / 1.37 | 0.29 / -0.22 | met |
-| extractor tie error L, k = 2 / 4 (mV) | within +-2 | -0.19 / 0.34 | 0.23 / 2.73 | -0.19 / 0.22 | -0.15 / -0.30 | unmet (L k=4, ss_hot) |
-| write pedestal eps (mV) | within +-1.5 | -0.94 | -1.41 | -2.97 | 0.40 | unmet (ss_cold) |
-| RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
-| PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 273 | 247 | 254 | 296 | met |
-| comparator decision, 1 mV (ns) | <= 50 | 2.6 | 3.6 | 3.2 | 2.0 | met |
-| test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
-| bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
+| project row | limit | figure (schematic) | status |
+|---|---|---|---|
+| extractor tie error W / L, k = 2 and 4 (mV) | within +-2 | within -0.30..0.23 (W), -0.10..1.09 (L), tt, ss_hot, ss_cold, ff_cold | met |
+| extractor settling W / L to 0.5 mV (us) | (4-tick phases: 1.0) | 0.62 to 0.77 / 0.81 to 0.98 | met |
+| write pedestal eps (mV) | within +-1.5 | 0.73 / 1.39 / -1.32 / 1.04 (tt, ss_hot, ss_cold, ff_cold) | met |
+| still-pixel read with kicks, T mode (mV) | within +-1.5 | 0.29 / 0.56 / 0.97 / 1.06 | met |
+| S droop over 1.25 ms, neighbours at the clamp (mV) | <= 2 | 0.02 to 0.12 | met |
+| PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 237 (ss_hot) | met |
+| test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4961 to 2.4976 / 3e-5 / 0.12 | met |
+| comparator decision, 1 mV (ns) | <= 50 | 2.0 to 3.6 | met |
+| RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.4 to 3.7 / 6.2 to 13.5 | met |
 
-The whole column pair simulates (every block as transistors, the readout logic in d_cosim), but at
-about 15 s of CPU per simulated microsecond: its scene benches (whole3, whole_c), the sequencer
-check (seq) and the offset bench run by hand from `benches/long.toml`, outside CI, and their rows
-stay pending. whole3 at tt (`make whole3`, run by hand on this tree, schematic): its C segment
-gives 0 wrong outcomes (an edge of 100 mV fires in the right columns, flat pairs read about 10 mV
-and stay quiet); its I segment gives 3 wrong outcomes of 16 judged: every I-mode event is right
-and vout follows the intensity within 7 mV up to 0.7 V, but at gain 1 the VGA's differential
-output saturates near 0.9 V of intensity, so the 1.0 and 1.3 V exposures read low. Its T segment
-had not finished when this tree was cut.
+The whole column pair simulates with every block as transistors and the readout logic in
+d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
+controls and the rppd strings; doc/failures.md). whole3 (I, T and C scenes at tt) and seq (test
+mode, every corner) run in CI; whole_c (every corner) and the offset bench (12 samples at every
+corner) are too long for CI and run from `benches/long.toml`.
 
 The datasheet is `doc/datasheet.md`; design failures met on the way are in `doc/failures.md`;
-the review of the plan and the bench covering each finding are in `doc/design_review.rst`.
+the review of the plan and the bench covering each finding are in `doc/design_review.rst`;
+`doc/crossings.md` holds the runs at the crossings of the ranges.
 
 ## Use
 
 Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT` and the tools below:
 
     make demo     # the whole column pair at typical: I, T and C scenes with the readout logic
-                  # (three ngspice runs in parallel, about an hour of CPU)
+                  # (three ngspice runs in parallel, about 2 hours of CPU)
     make test     # the project's tests: measurement code (pytest) and the readout's logic bench
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make BENCH` runs one
-bench at typical (`make whole_c CORNER=ss_hot` at another corner).
+bench at typical (`make trim CORNER=ss_hot` at another corner); `make whole_c` and `make offset`
+run the benches too long for CI; `make crossings` and `make clamp_spread` run the block benches
+at the crossings of the ranges and the clamp over 12 seeds (doc/crossings.md).
 
 Tools the project needs: ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus
 Verilog, Python 3 with pytest, GNU make, the IHP SG13G2 kit, and `signoff`, the project's
@@ -90,7 +91,8 @@ failed is on the pending list, which CI prints.
 |---|---|
 | `cells/` | one block a file, hand-written SPICE on sg13_hv: pixel, ext, bias, ota, vga, thref, comp, tsrc, ls_up, ls_rst, ls_dn; column and bectra are hierarchy |
 | `rtl/readout.sv` | readout controller and test sequencer (SystemVerilog), run in ngspice through d_cosim |
-| `benches/` | ngspice decks, one a bench; `benches/lib/` bench models (photodiode, neighbours, 124 load rows, the whole-pair bench); `benches/scenes.py` generates the scene files in `benches/gen/` and `tests/cases/` |
+| `benches/` | ngspice decks, one a bench; `benches/lib/` bench models (photodiode, neighbours, 124 load rows, the whole-pair bench); `benches/scenes.py` generates the scene files in `benches/gen/` and `tests/cases/`; `benches/long.toml` holds the benches too long for CI |
 | `benches/post/` | measurement code (scene scoring, sequencer check), tested in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits (also the drawn group's, not used yet) and the pending list |
+| `tests/` | pytest tests of the measurement code, the readout's Icarus bench, the planted fault |
 | `doc/` | interfaces, datasheet, failures, design review |

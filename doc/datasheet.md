@@ -12,67 +12,72 @@ and the design review.
 |---|---|---|
 | supply | vdd 3.0 to 3.6 V (sg13_hv), vddl 1.08 to 1.32 V (logic), vref 1.20 V, vrst 1.60 V | specification |
 | readout clock | 4 MHz (tick 250 ns) | rtl/readout.sv |
-| row slot | T 38 ticks (9.5 us), C 28 ticks (7.0 us, row pair), I 26 ticks (6.5 us), test 28 ticks | rtl/readout.sv, doc/interfaces.md |
-| phases | W and L 6 ticks each, write 10 ticks (set by the extractor's settling) | tie, pixel_write benches |
+| row slot | T 28 ticks (7.0 us), C 20 ticks (5.0 us, row pair), I 21 ticks (5.25 us), test 20 ticks | rtl/readout.sv, doc/interfaces.md |
+| phases | W and L 4 ticks (I-mode L_sig 5), write 8 ticks, set by the extractor's settling (0.79 / 0.98 us at ss_hot) | tie, pixel_write benches |
+| frame time at 800 fps | T 128 x 7.0 us = 0.90 ms (1.40x margin), I 0.67 ms (1.86x), C 64 x 5.0 us = 0.32 ms (3.9x) | by calculation |
 | threshold | 16 codes of 8 mV input-referred at gain 4 (code 5 = 40 mV) | thref |
-| trim | 16 codes of 3.200 mV input-referred at gain 4, trim_en low = untrimmed mid point | thref, vga |
+| trim | 17 levels per column (4-bit code plus its own enable; enable low = level 0), 3.111 mV a level at gain 4, reach +-24.89 mV | thref, vga |
 | test source | 32 codes of 2.5 mV from a 1.400 V base, half-LSB base 1.40125 V | tsrc |
-| priming | two masked frames on entry to T, one on entry to C and to I | rtl/readout.sv |
+| priming | 10 one-tick az pulses after every start and mode entry (test mode too); two masked frames on entry to T, one on entry to I, the first pairing-A frame on entry to C | rtl/readout.sv |
+| pixel | S 59 fF cmim, PD 32 fF cmim beside the photodiode (~28 fF bench model) | cells/pixel.sp |
 
-## Block figures at typical (tt)
+## Block figures
 
-Run: `signoff run signoff/bectra.toml` on this tree (schematic), tt unless said; every corner's
-figure is in the README's table and in `build/signoff/bectra/spec/values.csv` after a run.
+Runs: `signoff sim signoff/bectra.toml BENCH --corner C` on this tree (schematic), at the corners
+named; `signoff run signoff/bectra.toml` repeats every row at every corner (its table,
+`build/signoff/bectra/spec/table.md`, is the record of a run).
 
 | block | figure | value | bench |
 |---|---|---|---|
-| ext | tie error W / L, four tied inputs | 0.16 / 0.34 mV | tie |
-| ext | phase settling W / L (plan 0.6 us) | about 1.3 us (tie bench, every corner: 1.2 to 1.4 us) | tie |
-| ext + pixel | write pedestal eps | -0.94 mV (ss_cold -2.97 mV, unmet) | pixel_write |
-| ext | current per column | about 3.4 uA average in a phase (budget 7) | tie |
-| bias | total current / unit currents N, P | 2.71 uA / 0.51, 0.48 uA | bias_start |
-| bias | start-up, slow supply ramp | 0 us after the supply's 90% | bias_start |
-| bias | VAB / clamp level | 1.86 V / 1.17 V | bias_start |
-| pixel | PD stop under the clamp at 30 pA, 85 C, 1.25 ms | 1.296 V (swing 247 mV, C-mode load) | clamp (ss_hot) |
-| ls_rst | to within 10 mV of VAB / VAB bump | 2.7 ns / 10.3 mV | ls_rst |
-| vga | gain error at gains 1, 2, 4, 8 | -0.58, -0.23, -0.18, -0.15 % | vga_gain |
-| ota | phase margin gain-1 loop / CMFB loop | 89.7 / 83.2 deg | vga_loop |
-| vga | input-referred noise (.noise estimate: ngspice has no periodic noise analysis) | 1.87 mV rms | noise |
-| vga + thref | trim reach / largest step | -23.993 .. +23.999 mV / 3.20007 mV | trim |
-| comp | decision for 1 mV / offset sigma (12 seeds, earlier run) | 2.6 ns / 4.5 mV | comp |
-| tsrc | LSB / INL / settling to 0.1 LSB | 2.4971 mV / 8e-7 LSB / 0.107 us | tsrc |
+| ext | tie error W / L, two and four tied inputs (tt, ss_hot, ss_cold, ff_cold) | -0.30 to 0.23 / -0.10 to 1.09 mV | tie |
+| ext | phase settling to 0.5 mV, W / L (four corners) | 0.62 to 0.77 / 0.81 to 0.98 us | tie |
+| ext | I-mode dark row after a bright one (vmin against a plain dark read) | -0.07 to -0.36 mV | tie |
+| ext | current per column (bench current less its 1 uA bias) | 6.3 to 6.9 uA (budget 7) | tie |
+| ext + pixel | write pedestal eps (tt, ss_hot, ss_cold, ff_cold) | 0.73 / 1.39 / -1.32 / 1.04 mV | pixel_write |
+| ext + pixel | still pixel in T mode, read kicks included | 0.29 / 0.56 / 0.97 / 1.06 mV | kick |
+| pixel | S droop over 1.25 ms, neighbours at the clamp | 0.02 to 0.12 mV | pixel_droop |
+| pixel | PD swing under the clamp at 30 pA, 85 C, 1.25 ms | 237 mV (C-mode load) | clamp (ss_hot) |
+| vga | gain error at gains 1, 2, 4, 8 (tt, 20-tick slot) | -0.83, -0.38, -0.27, -0.17 % | vga_gain |
+| ota | phase margin gain-1 loop / CMFB loop | 89.7 to 89.8 / 83.0 to 83.5 deg | vga_loop |
+| vga | input-referred noise (.noise estimate: ngspice has no periodic noise analysis) | 1.91 mV rms (tt) | noise |
+| vga + thref | trim reach / largest step (tt, 675-unit string) | -24.866 .. +24.868 mV / 3.113 mV | trim |
+| comp | decision for 1 mV | 2.0 to 3.6 ns | comp |
+| tsrc | LSB / INL / settling to 0.1 LSB | 2.4961 to 2.4976 mV / 3e-5 LSB / 0.12 us | tsrc |
+| ls_rst | to within 10 mV of VAB / VAB bump | 2.4 to 3.7 ns / 6.2 to 13.5 mV | ls_rst |
 | readout | Icarus bench checks / unknown outputs after reset | 0 failed / 0 | logic |
-| whole pair, I mode | vout/gain + threshold against intensity (0.08 to 0.70 V) | within 7 mV | whole3 I segment (by hand) |
-| whole pair, I mode | vout at gain 1, intensity 0.99 / 1.24 V | 0.89 / 0.93 V (saturated) | whole3 I segment (by hand) |
-| whole pair, C mode | 100 mV edge / flat pair: contrast read at the pixels, events | 100.8 mV, fires / 10 to 11 mV, quiet: 0 wrong outcomes | whole3 C segment (by hand) |
+| whole pair, I mode (tt) | VGA output at gain 1 linear (within 30 mV + 3%) up to | 1094 mV of intensity | whole3 I segment |
+| whole pair, I mode (tt) | vmin at the signal read against the lowest input, 1.3 / 1.0 V exposure | +248 / +54 mV (F16 misses) | whole3 I segment |
+| whole pair, C mode (tt) | edge between rows 1 and 2 (pairing B) | 130.7 mV read, fires in both columns | whole3 C segment |
 
 ## CPU time (one thread, this machine)
 
-Measured on this machine (8 cores), one ngspice thread a run, schematic netlists.
+Measured on this machine (8 cores), one ngspice thread a run, schematic netlists, often with
+other runs sharing the machine.
 
 | bench | what | CPU time | in CI |
 |---|---|---|---|
+| trim | 20-slot transient, 20-tick slots | 7 to 9.5 min a corner | yes |
 | vga_gain | two CDS cycles a gain, reltol 1e-5 | 3 to 4 min a corner | yes |
-| trim | 17-slot transient, reltol 1e-5 | 6 to 10 min a corner | yes |
-| noise, vga_loop, comp, tsrc, tie, pixel_write, ls_rst, clamp, bias_start | block benches | 2 s to 1 min a corner | yes |
-| logic | Icarus bench of the readout | under 1 s | yes |
-| signoff run (all of the above, 4 corners) | | 68 CPU-min, 14 min on 8 cores | yes |
-| whole3 (3 segments: I 63 us, T 129 us, C 39 us) | whole pair with the readout in d_cosim | 15 to 22 s per simulated us in I and T mode (I segment 16 to 23 min); the C segment took 40 CPU-min for 39 us (61 s per us) | no (make whole3) |
-| whole_c (2 segments a corner: T 129 us, C 75 us) | the same | about 50 CPU-min a corner | no (make whole_c) |
-| seq (82 us) | whole pair in test mode | about 20 CPU-min a corner | no (make seq) |
-| offset | one column, untrimmed and trimmed runs | about 7 CPU-min a run, 48 runs | no (make offset) |
+| other block benches | | 2 s to 1 min a corner | yes |
+| whole3 | I 45.2 us, T 94.4 us, C 35.4 us, in parallel | about 60 to 75 CPU-s per simulated us at tt with the two-branch divider and other runs on the machine (I segment 52 CPU-min); about 45 with the 675-unit string on a quieter machine | yes |
+| seq | 48 us, test mode | about 45 CPU-min at tt | yes |
+| whole_c | C 53.4 us and T 110.9 us a corner | over an hour a corner | no (make whole_c) |
+| offset | one column, untrimmed and trimmed runs | the untrimmed run over 30 CPU-min at tt; 49 runs | no (make offset) |
 
 ## Known limits of this cut
 
-1. Settling: a C-mode row pair takes 7.0 us from select to decision (phases set by the extractor's
-   settling with the vn/vp line swings), over the 5 us of row settle_c.
-2. The whole pair costs far more CPU than the plan's CI table assumed (plan: 6 to 10 minutes per
-   whole-pair bench); see the CPU table. The scene benches run as parallel segments.
-3. Comparator kick-back: at the strobe the VGA outputs' common mode jumps by about 0.86 V and
-   their difference moves by about 20 mV for over 200 ns (vga bench at tt); the trip point with
-   the comparator on the VGA output is read from the whole-pair benches only.
-4. Trim rows: at tt, ss_hot and ss_cold the reach misses +-24 mV by 1 to 8 uV (the rows have zero
-   margin by the specification's arithmetic, architecture F4); at ff_cold the trim and threshold
-   paths deliver about 1% less charge per volt than the sampling path (cause not found).
-5. Pixel-pair offsets (NMOS pair against PMOS pair) are pixel offsets that the column trim cannot
+1. I mode: vmin follows PD down to about 0.5 to 0.66 V only, so intensities above about 1.0 V read
+   low (F16), and the L_sig read kicks PD down by about 130 mV without a matching kick in the
+   W_ref read, so a dark row reads about 130 mV of intensity.
+2. The test path reads about 30 mV less contrast than the test source applies (seq at tt), and
+   the first test slot after priming trips at once; the sequencer's trip codes are not yet
+   meaningful.
+3. The whole pair costs 40 to 75 CPU-s per simulated us; whole_c and offset run outside CI.
+4. At ff_cold the trim steps shrink toward the lowest taps (3.058 to 3.116 mV); the rows are met.
+5. Comparator kick-back: at the strobe the VGA outputs' common mode jumps by about 0.86 V and
+   their difference moves by about 20 mV for over 200 ns; the benches read the VGA output at the
+   end of W_ref.
+6. Pixel-pair offsets (NMOS pair against PMOS pair) are pixel offsets that the column trim cannot
    see (architecture, known limit 1); the drawn group's flat-field offset is later work.
+7. The PD/S kick balance holds for the bench photodiode's 28 fF; about 0.19 mV of T-mode error
+   per fF of photodiode capacitance (design review Q3, by hand).

@@ -111,6 +111,58 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   segment, tt, 23 wrong outcomes) - with the bias-line collapse above; after the ext fix the
   same segment gives the events right.
 
+- **ext: phase-gated selects alone made the lines swing rail to rail.** With the selects gated
+  by phase and vn, vp floating, losing lines ran to vdd in W and near 0 V in L, and losers with
+  falling drains shifted the tail's split: at tt, 8-tick phases settled in 1.40 us (W) and 2.0 us
+  (L), and 3-tick reads were off by 14 to 16 mV on ties (tie bench). Fix: loser clamps that sink
+  a losing line about 0.5 V from the winner (referenced to gcp and gcn).
+- **ext: floating vn and vp make a read depend on the previous row.** In W_sig vp still held the
+  previous row's level, in W_ref this row's: a still pixel read -7.2 mV at tt after a row 0.15 V
+  darker (kick bench). Fix: vn held at vss outside W, vp at vdd outside L. This also removes the
+  I-mode dark-row case (V1): vp starts every L phase at vdd.
+- **ext: gcp pulled to vdd outside W made vmax overshoot 0.3 to 0.4 V** at every W start. Fix:
+  gcp and gcn keep their level, and phase switches cut the loads. Settling at ss_hot went from
+  0.97 / 1.13 us to 0.79 / 1.01 us (W / L).
+- **ext: 2 uA tails were too slow** (L 1.34 us at ss_hot); 3 uA tails. 2 uA selector pull-ups
+  took the column to 7.1 uA at tt; 1.5 uA. Limiters of 5 units made settling worse (1.24 / 1.69
+  us at ss_hot) and 8 um wide loads broke the ties: not kept.
+- **ext: 3-tick phases not reached.** The shortest phases that settle to 0.5 mV at ss_hot are W 4
+  and L 5 ticks (0.79 and 0.98 us); the C slot is 22 ticks (5.5 us) and settle_c stays over its
+  5 us (listed). A tail boost in the first tick of a phase, the next means, is not tried.
+- **pixel: S at 100 fF let the read kick PD three times as far as S** (W_sig: PD 36 mV, S 11.5 mV;
+  PD - S = -19 mV in L_ref at tt, kick bench), the L11 case of the whole pair. Fix: S 59 fF and a
+  32 fF cmim on PD; the kicks now agree within 1 to 3%. With S at 100 fF the pedestal also spread
+  3.3 mV over the corners against a 3 mV window; at 59 fF the SP injection tracks the buffer's
+  offset (2.7 mV) and a b/bb write-load ratio of 18.1/16 centres it.
+- **thref: the trim rows met only at exact equality, with one enable for both columns** (F4,
+  L6, V3, V4: -23.993 / 23.999 / 3.20007 mV at tt). Fix: 17 levels per column with its own
+  enable, 3.111 mV a level (7:18 of a threshold code), two branches of equal units under a common
+  top: -24.888 / +24.887 / 3.1117 mV at tt, at least 2.6% margin at every corner.
+- **thref: 375 rppd units** (2969 circuit equations with the muxes) drove the Newton storm of the
+  review. The two branches need 77 units (1180 equations).
+- **vga: at ff_cold the trim steps shrink toward the lowest taps** (3.058 mV for -8 to -7, 3.116
+  mV for -1 to 0, trim bench): the summing node sits 12 mV higher at level -8 than at -1, while
+  the trim tap is exact to 0.1 uV. This is the 1% shortfall of trim charge at ff_cold noted above;
+  cause in the VGA, open. The rows are met with margin.
+- **Whole pair, C mode: a flat pair read 35 to 45 mV of contrast in column 0** (whole3 C segment,
+  tt): the node pd<r>1 + S(r,0) is kicked by the reads of both columns, but pd<r>0 + S(left) only
+  by column 0's, because the bench's left neighbour had its S inputs as static gate loads; the
+  read kicks grew with vn and vp held at the rails. Fix (bench): the left neighbour's S inputs are
+  read with their row on a stand-in of column -1 whose lines follow column 0's.
+- **Whole pair, I mode: vmin stops near 0.5 to 0.66 V** (whole3 I segment, tt: 248 mV above PD at
+  1.3 V of exposure, 54 mV at 1.0 V), so F16 misses; the replica's NMOS load runs out of headroom.
+  Open.
+- **Whole pair, I mode: a dark row reads about 130 mV of intensity** (236 mV for 100 mV of
+  exposure, tt): intensity is vmax_ref (a W read) less vmin_sig (an L read), and the read kicks of
+  the two phase types have opposite signs, so they add instead of cancelling as they do between
+  the signal and reference reads of T and C. Open; reading the reference in an L phase as well
+  (vmin_ref after the reset level is written) would make the kicks common.
+- **Test mode reads about 30 mV less contrast than the test source applies** (seq, tt: VGA output
+  -119.5 mV at code 16 of the half-LSB ramp, about -5 mV expected, and a slope of 15 to 17 mV a
+  code against 10), and the first slot after priming trips at once (+9.5 mV at code 14). Cause not
+  found; the test row's inputs (about 1.5 pF of gate each) hang on the test source's taps through
+  the tap tree while vn and vp now swing from the rails. Open (L3, Q4).
+
 ## Logic and benches
 
 - **d_cosim ran the readout at twice the clock.** An adc_bridge with separate low and high
@@ -118,5 +170,42 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **Whole-pair bench: the operating point failed** (timestep too small) with the supplies on at
   t = 0. The whole-pair bench ramps every supply from 0 in 1 us.
 - **Whole-pair bench: XSPICE's truncation tolerance at 7** (ngspice's `xtrtol`, which is 1 by
-  default with XSPICE devices) made the power-up stop with 'timestep too small'; left at 1. KLU
-  halves the CPU time of the whole pair and is kept.
+  default with XSPICE devices) made the power-up stop with 'timestep too small'; 2 is used (see
+  the simulation cost below). KLU, at pivrel 0.5, is kept.
+- **Test mode had no priming** (L2: the first ramp tripped at its second slot). Ten one-tick az
+  pulses run after every start and mode entry, test mode included.
+- **C mode missed an edge between rows 1 and 2** (L8): fixed pairs never read (1,2). Pairings
+  alternate frame by frame with a reset schedule that starts both rows of every read pair together.
+- **The scorer read the rows from the selects**, which are now off at the strobe; it reads
+  ev_row. It sampled the signal read at az's fall, which now comes one tick into the reset; it
+  samples where cb falls (score.py, seqcheck.py, thresh.py).
+- **Scene light was 2 to 4% too strong**: the current was divided by the light window less the
+  ramp edge. A first edge scene lit row 2 only, which is also an edge inside pair (2,3).
+- **Bright patches sat 0.15 to 0.3 V under the clamp** (L9): the scenes lit them with tens of nA.
+  The gap's charge now takes a patch to the nominal clamp, and the photocurrent it would have over
+  a real 1.25 ms frame (at most 300 pA) runs through the read.
+- **Scene segments over the plan's simulated time.** With 22, 30 and 21-tick slots, whole3_i
+  runs 45.2 us (plan 40), whole3_t 100.4 (100), whole_c_t 117.9 (100) and whole_c_c 57.4 (50);
+  listed in signoff/pending.
+
+## Simulation cost of the whole pair
+
+Measured on 10 us of the whole3 C scene at tt (schematic, one thread, landed readout), unless
+said otherwise; CPU-s are ngspice's own analysis time.
+
+- **The whole pair cost 25 CPU-s per simulated us** with KLU at pivrel 0.5 and the stdcell
+  buffers on the readout's outputs. The buffers were replaced by the pins' 1 kOhm source
+  impedance with 1 ns bridge edges, and XSPICE's truncation tolerance was raised from 1 to 2
+  (`set xtrtol=2`): 20.6 CPU-s per us. xtrtol 2 moved no VGA output at a strobe by more than
+  0.1 mV input-referred (four strobes, two columns).
+- **The test source's rppd string is half the cost.** With its 1280 units as ideal resistors
+  (a measurement only) the 10 us took 142 CPU-s and 8041 Newton iterations, against 340 CPU-s
+  and 14986 iterations. Cutting the string does not help: a two-level string of 98 equal units
+  (52 fine units across 4 coarse ones, every ratio still a ratio of unit counts) met its LSB,
+  INL and settling rows at every corner but took 28021 iterations for the same 10 us (units of
+  38 um) and was slower still with 5 um units; with ideal resistors in the same topology it was
+  as cheap as the ideal long string. Tying the string to vss when the source is off, or cutting
+  the test row's gates from it, changed nothing. Cause not found (the parallel loop of R3_CMC
+  devices is the one difference left); the 1280-unit string is kept.
+- **Leaner level shifters** (six devices, outputs from the latch) saved 9% of the CPU time on the
+  same 10 us but gave slower, unequal output edges; not taken.
