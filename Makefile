@@ -5,7 +5,7 @@
 #   make test       the project's own tests: measurement code, logic bench
 #   make signoff    signoff run on every configuration in signoff/
 #   make <bench>    one bench at typical through signoff sim (e.g. make vga_gain, make whole_c);
-#                   make whole_c and make offset run from benches/long.toml (too long for CI)
+#                   make whole_c, make seq and make offset run from benches/long.toml (too long for CI)
 CONFIG  ?= signoff/bectra.toml
 CORNER  ?= tt
 # the system's Python 3 with Debian's pytest (installed by `make test` when missing)
@@ -37,10 +37,10 @@ signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/work-*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-BENCHES = whole3 seq trim vga_gain vga_loop bias_start noise tie pixel_write \
+BENCHES = whole3 trim vga_gain vga_loop bias_start noise tie pixel_write \
           ls_rst clamp comp tsrc logic kick pixel_droop
 LONG    ?= benches/long.toml
-LONG_BENCHES = whole_c offset
+LONG_BENCHES = whole_c seq offset
 .PHONY: $(BENCHES) $(LONG_BENCHES)
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

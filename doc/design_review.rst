@@ -14,7 +14,7 @@ reading and hand calculation.
 Each row names the failing case in short, its severity, the fix in the design and the bench or run
 that covers it, with its status in this tree. "Open" means the covering bench is not built or not
 yet run at every corner it needs; such rows stand in ``signoff/pending``. "By hand" means a long
-bench of ``benches/long.toml`` (make whole_c, make offset; whole3 and seq now run in CI),
+bench of ``benches/long.toml`` (make whole_c, make seq, make offset; whole3 now runs in CI),
 outside CI for its CPU time.
 
 .. list-table::
@@ -165,7 +165,7 @@ outside CI for its CPU time.
      - At about 15 s of CPU per simulated us, seq (up to 50 slots), whole_c and whole3 cost 380 CPU
        minutes or more, and offset 48 runs more: far beyond CI's 120 minutes.
      - blocks CI
-     - whole3 and seq back in CI; whole_c and offset remain in benches/long.toml (L1).
+     - whole3 back in CI; whole_c, seq and offset remain in benches/long.toml (L1).
      - CPU table in the datasheet; signoff/pending
    * - R4
      - C mode never reads the (1,2) neighbourhood although both rows are drawn: an edge between
@@ -202,13 +202,13 @@ outside CI for its CPU time.
        rows need, priming by short az pulses; every whole-pair bench in ``signoff/bectra.toml``
        and printing its CPU-s per simulated us. A cheaper test-source string was tried and
        dropped (doc/failures.md).
-     - open: whole3 (tt) and seq (every corner) in CI; whole_c and offset in benches/long.toml, rows pending
+     - open: whole3 (tt) in CI; whole_c, seq and offset in benches/long.toml, rows pending
    * - L2
      - Test mode had no priming: the first ramp tripped at its second slot.
      - blocks a row (seq_code)
      - Ten one-tick az pulses after every start and mode entry, test mode included, before the
        first unmasked decision.
-     - readout Icarus bench (priming count, in CI); ``seq`` (every corner, CI): open: at tt the first slot after priming trips at once (+9.5 mV at code 14, 35 mV)
+     - readout Icarus bench (priming count, in CI); ``seq`` (benches/long.toml): open: at tt the first slot after priming trips at once (+9.5 mV at code 14, 35 mV)
    * - L3
      - The test path read about 56 mV for the programmed 40 mV; the normal path was never
        measured.
@@ -221,7 +221,7 @@ outside CI for its CPU time.
      - blocks a row
      - Transient sized from the 4 us slot and the expected trips (start code 14, 48 us);
        seqcheck fails when the sequencer is not done.
-     - ``seq`` (CI): open: at tt the half-LSB ramp never trips (L3), so the sequencer is not done in 48 us
+     - ``seq`` (benches/long.toml): open: at tt the half-LSB ramp never trips (L3), so the sequencer is not done in 48 us
    * - L5
      - A C-mode row pair took 28 ticks (7 us) from select to decision.
      - blocks a row (settle_c)
@@ -252,7 +252,7 @@ outside CI for its CPU time.
      - blocks a row (main_all under mismatch)
      - Scenes bring a patch to the clamp with the gap's charge and then hold the photocurrent a
        real frame would have (at most 300 pA) through the read.
-     - ``whole_c`` C segment (every corner, CI); clamp spread over 12 seeds: bench fixed (the left neighbour now sees the read kicks); 12-seed clamp spread at ss_hot in doc/crossings.md
+     - ``whole_c`` C segment (every corner, CI); clamp spread over 12 seeds: bench fixed (the left and right neighbours now see the read kicks); 12-seed clamp spread at ss_hot in doc/crossings.md
    * - L10
      - Style: port summaries and paragraph comments at the top of cells and the readout.
      - minor
@@ -328,7 +328,7 @@ outside CI for its CPU time.
      - degrades margin (seq_code after power-up)
      - Open: a power-up wait or bias-ready flag before priming. The seq bench starts from the
        supplies' ramp, so it shows the case as built.
-     - ``seq`` (CI): open: at tt the first test slot trips at once
+     - ``seq`` (benches/long.toml): open: at tt the first test slot trips at once
    * - Q5
      - Frame-time margins at 800 fps: T 128 x 7.5 us = 1.30x, I 1.86x, C 3.55x (the plan stated
        1.5x and 2x).

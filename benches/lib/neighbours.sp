@@ -18,12 +18,16 @@ XPSS bbx selpb ps vdd sg13_hv_pmos w=0.5u l=0.45u
 .ends left_nb
 
 * Right neighbour of a column-1 pixel (column 2 of the array): its photodiode (bench model, light
-* on ctl in nA) with the pixel's 32 fF PD cmim, its RST device from vrst on the row's RST line,
-* and the gate load of its PD inputs (MOS capacitors; column 2's own lines are not modelled).
-.subckt right_nb pdr rowrst vrst ctl vdd vss
+* on ctl in nA) with the pixel's 32 fF PD cmim and its RST device from vrst on the row's RST line.
+* Its two PD inputs are read with their row, as column 2 reads them: on a stand-in of column 2
+* whose vn, vp and b line follow column 1's (nvx, pvx, bx), so pdr sees the same read kicks as
+* the PD of the column's own pixels.
+.subckt right_nb pdr rowrst vrst ctl bx nvx pvx seln selpb vdd vss
 XRST vrst rowrst pdr vss sg13_hv_nmos w=1u l=1.5u
 XPD  pdr vss ctl photodiode_ctl
 XCPD pdr vss cap_cmim w=4.6u l=4.6u
-XNP  vss pdr vss vss sg13_hv_nmos w=1u l=1.5u
-XPP  vdd pdr vdd vdd sg13_hv_pmos w=1.5u l=1u
+XNP  np pdr nvx vss sg13_hv_nmos w=1u l=1.5u
+XNPS bx seln np vss sg13_hv_nmos w=0.5u l=0.45u
+XPP  pp pdr pvx vdd sg13_hv_pmos w=1.5u l=1u
+XPPS bx selpb pp vdd sg13_hv_pmos w=0.5u l=0.45u
 .ends right_nb

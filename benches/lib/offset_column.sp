@@ -59,10 +59,13 @@ Xnl1 pd10 mod bbx1 nvx pvx seln1 selp1_b vdd vss left_nb
 Xnl2 pd20 mod bbx0 nvx pvx seln2 selp2_b vdd vss left_nb
 Xnl3 pd30 mod bbx1 nvx pvx seln3 selp3_b vdd vss left_nb
 * column 1's pixels as seen from column 0: their PD (photodiode, RST, input gate load)
-Xnr0 pd01 rowrst0 vrst l_pd01 vdd vss right_nb
-Xnr1 pd11 rowrst1 vrst l_pd11 vdd vss right_nb
-Xnr2 pd21 rowrst2 vrst l_pd21 vdd vss right_nb
-Xnr3 pd31 rowrst3 vrst l_pd31 vdd vss right_nb
+* its PD inputs read with their row on a stand-in of column 1 whose lines follow column 0's
+Ebx20 bx20 0 b0 0 1
+Ebx21 bx21 0 b1 0 1
+Xnr0 pd01 rowrst0 vrst l_pd01 bx20 nvx pvx seln0 selp0_b vdd vss right_nb
+Xnr1 pd11 rowrst1 vrst l_pd11 bx21 nvx pvx seln1 selp1_b vdd vss right_nb
+Xnr2 pd21 rowrst2 vrst l_pd21 bx20 nvx pvx seln2 selp2_b vdd vss right_nb
+Xnr3 pd31 rowrst3 vrst l_pd31 bx21 nvx pvx seln3 selp3_b vdd vss right_nb
 Xrows b0 bb0 b1 bb1 vn vp vdd vss rows124
 
 * ---- the column and its comparator's level shifter ---------------------------------------

@@ -155,9 +155,14 @@ Xnb0 pd00 modh bbx0 nvx pvx nsn0 nsp0 vdd vss left_nb
 Xnb1 pd10 modh bbx1 nvx pvx nsn1 nsp1 vdd vss left_nb
 Xnb2 pd20 modh bbx0 nvx pvx nsn2 nsp2 vdd vss left_nb
 Xnb3 pd30 modh bbx1 nvx pvx nsn3 nsp3 vdd vss left_nb
-Xrn0 pdr0 rowrst0 vrst l_pdr0 vdd vss right_nb
-Xrn1 pdr1 rowrst1 vrst l_pdr1 vdd vss right_nb
-Xrn2 pdr2 rowrst2 vrst l_pdr2 vdd vss right_nb
-Xrn3 pdr3 rowrst3 vrst l_pdr3 vdd vss right_nb
+* column 2 as the right neighbours see it: its lines follow column 1's
+Envx2 nvx2 0 c1vn 0 1
+Epvx2 pvx2 0 c1vp 0 1
+Ebx20 bx20 0 c1b0 0 1
+Ebx21 bx21 0 c1b1 0 1
+Xrn0 pdr0 rowrst0 vrst l_pdr0 bx20 nvx2 pvx2 nsn0 nsp0 vdd vss right_nb
+Xrn1 pdr1 rowrst1 vrst l_pdr1 bx21 nvx2 pvx2 nsn1 nsp1 vdd vss right_nb
+Xrn2 pdr2 rowrst2 vrst l_pdr2 bx20 nvx2 pvx2 nsn2 nsp2 vdd vss right_nb
+Xrn3 pdr3 rowrst3 vrst l_pdr3 bx21 nvx2 pvx2 nsn3 nsp3 vdd vss right_nb
 Xrows0 c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp vdd vss rows124
 Xrows1 c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp vdd vss rows124

@@ -58,9 +58,9 @@ not a sign-off.
 
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
-controls and the rppd strings; doc/failures.md). whole3 (I, T and C scenes at tt) and seq (test
-mode, every corner) run in CI; whole_c (every corner) and the offset bench (12 samples at every
-corner) are too long for CI and run from `benches/long.toml`.
+controls and the rppd strings; doc/failures.md). whole3 (I, T and C scenes at tt) runs in CI;
+whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
+CI and run from `benches/long.toml`.
 
 The datasheet is `doc/datasheet.md`; design failures met on the way are in `doc/failures.md`;
 the review of the plan and the bench covering each finding are in `doc/design_review.rst`;
@@ -75,8 +75,8 @@ Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT` and
     make test     # the project's tests: measurement code (pytest) and the readout's logic bench
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make BENCH` runs one
-bench at typical (`make trim CORNER=ss_hot` at another corner); `make whole_c` and `make offset`
-run the benches too long for CI; `make crossings` and `make clamp_spread` run the block benches
+bench at typical (`make trim CORNER=ss_hot` at another corner); `make whole_c`, `make seq` and
+`make offset` run the benches too long for CI; `make crossings` and `make clamp_spread` run the block benches
 at the crossings of the ranges and the clamp over 12 seeds (doc/crossings.md).
 
 Tools the project needs: ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus

@@ -60,7 +60,7 @@ other runs sharing the machine.
 | vga_gain | two CDS cycles a gain, reltol 1e-5 | 3 to 4 min a corner | yes |
 | other block benches | | 2 s to 1 min a corner | yes |
 | whole3 | I 45.2 us, T 94.4 us, C 35.4 us, in parallel | about 60 to 75 CPU-s per simulated us at tt with the two-branch divider and other runs on the machine (I segment 52 CPU-min); about 45 with the 675-unit string on a quieter machine | yes |
-| seq | 48 us, test mode | about 45 CPU-min at tt | yes |
+| seq | 48 us, test mode | about 45 CPU-min at tt | no (make seq) |
 | whole_c | C 53.4 us and T 110.9 us a corner | over an hour a corner | no (make whole_c) |
 | offset | one column, untrimmed and trimmed runs | the untrimmed run over 30 CPU-min at tt; 49 runs | no (make offset) |
 

@@ -144,11 +144,13 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   mV for -1 to 0, trim bench): the summing node sits 12 mV higher at level -8 than at -1, while
   the trim tap is exact to 0.1 uV. This is the 1% shortfall of trim charge at ff_cold noted above;
   cause in the VGA, open. The rows are met with margin.
-- **Whole pair, C mode: a flat pair read 35 to 45 mV of contrast in column 0** (whole3 C segment,
-  tt): the node pd<r>1 + S(r,0) is kicked by the reads of both columns, but pd<r>0 + S(left) only
-  by column 0's, because the bench's left neighbour had its S inputs as static gate loads; the
-  read kicks grew with vn and vp held at the rails. Fix (bench): the left neighbour's S inputs are
-  read with their row on a stand-in of column -1 whose lines follow column 0's.
+- **Whole pair, C mode: a flat pair read 35 to 45 mV of contrast** (whole3 C segment, tt), first
+  in column 0, then, with the left side mended, 34 to 42 mV in column 1: the node pd<r>1 + S(r,0)
+  is kicked by the reads of both columns, but pd<r>0 + S(left) and pdr<r> + S(r,1) only by one,
+  because the bench's neighbours had their inputs as static gate loads; the read kicks grew with
+  vn and vp held at the rails. Fix (bench): the left neighbour's S inputs and the right
+  neighbour's PD inputs are read with their row on stand-ins of columns -1 and 2 whose lines
+  follow columns 0 and 1.
 - **Whole pair, I mode: vmin stops near 0.5 to 0.66 V** (whole3 I segment, tt: 248 mV above PD at
   1.3 V of exposure, 54 mV at 1.0 V), so F16 misses; the replica's NMOS load runs out of headroom.
   Open.
