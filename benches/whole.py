@@ -4,7 +4,8 @@
 BENCH is whole3 (row main_tt) or whole_c (rows main_all, settle_c, power). The bench is a set of
 scene segments (benches/scenes.py), each the whole column pair from power-up with the readout
 logic in d_cosim (benches/lib/pair_bench.sp), simulated by its own ngspice process, all at once;
-the whole pair costs about 19 s of CPU per simulated us, so one long scene would not fit CI.
+the whole pair costs 40 CPU-s or more per simulated us, so one long scene would not fit CI. Each
+segment's CPU-s per simulated us is printed on a '#' line.
 
 For each segment it writes, in $SIGNOFF_DIR/SEGMENT/: the scene's sources and expectation (from
 the generator), the bench library with the project root put in for $ROOT, a .spiceinit that
@@ -12,8 +13,9 @@ loads the kit's OSDI models, and the deck (signoff's $SIGNOFF_HEADER and $SIGNOF
 scene, the bench). After the runs it scores each segment with benches/post/score.py and prints
 
     errors = N          wrong outcomes over all segments (main_tt, main_all)
-    power_uw = X        whole_c: every supply over the first patch frame (C mode, test source off)
-    settle_us = X       whole_c: select of the edge frame's first row pair to column 0's decision
+    power_uw = X        whole_c: every supply over frame 2, the first pairing-A patch frame (C mode,
+                        test source off)
+    settle_us = X       whole_c: sel tick of pair (0,1) in frame 4 to column 0's decision
 
 A simulation that fails, a missing table or a figure that a segment does not print exits 1.
 """

@@ -82,7 +82,7 @@ module readout (
     endcase
   endfunction
 
-  // The I-mode sel tick is the slot for a vp preset (V1); no control is assigned to it yet.
+  // The I-mode sel tick drives no control: vp already sits at vdd before every L phase (V1).
   function automatic ph_t phase_of(input logic [1:0] mm, input logic [5:0] t);
     phase_of = P_NONE;
     case (mm)
