@@ -22,39 +22,41 @@ event threshold without light, so that a tester can set the static 4-bit thresho
 
 ## Results
 
-Schematic-level figures (no block is drawn yet). The block rows come from `signoff sim` runs of
-each bench at the corners named, on this tree; `signoff run signoff/bectra.toml` (what CI runs)
-repeats them at every corner, and its table (`build/signoff/bectra/spec/table.md`) is the
-record. The whole-pair figures come from runs by hand at tt. Every limit is the specification's,
-locked in `signoff/bectra.limits.toml`, or the project's own (block budgets, design review). Rows
-not met stand in `signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN,
-not a sign-off.
+Schematic-level figures (no block is drawn yet), from one clean-clone run of `.ci/run` on this
+tree (`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample),
+except the whole-pair rows marked by hand. Every limit is the specification's, locked in
+`signoff/bectra.limits.toml`, or the project's own (block budgets, design review). Rows not met
+stand in `signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN, not a
+sign-off.
 
-| row (specification) | limit | figure (schematic) | status |
-|---|---|---|---|
-| trim_span_lo / trim_span_hi / trim_step (mV) | <= -24 / >= 24 / <= 3.2 | -24.866 / +24.868 / 3.113 (tt) | met at tt; the 17-level trim met at every corner with the two-branch divider (-24.69 to -24.89 / +24.75 to +24.89 / 3.111 to 3.116) |
-| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.83 / -0.38 / -0.27 / -0.17 (tt, 20-tick slot) | met at tt |
-| vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 89.7 to 89.8 / 83.0 to 83.5 (four corners and the crossings) | met |
-| bias_start (us) | <= 20 | 0 | met |
-| logic_reset (unknown outputs) | 0 | 0 | met |
-| main_tt (wrong outcomes, whole3, tt) | 0 | I segment 4 (vmin range and I-mode read kicks), C segment 4 with the old left-neighbour model | unmet: pending |
-| seq_code (codes) | within +-1 | no figure: the sequencer is not done in 48 us, the test path reads about 30 mV low | unmet: pending |
-| main_all, settle_c, power | | whole_c runs outside CI (benches/long.toml) | pending |
-| offset_untrim, thr_err_trim_tr | | offset bench over 30 CPU-min a run, outside CI | pending |
-| noise (mV rms, .noise estimate, stretch) | < 1.5 | 1.91 (tt) | stretch, unmet |
-| thr_err_trim, model_agree, logic_bench, flow rows | | not built | pending |
+| row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.866 / 24.868 | -24.825 / 24.809 | -24.856 / 24.850 | -24.668 / 24.733 | met |
+| trim_step (mV) | <= 3.2 | 3.1128 | 3.1162 | 3.1126 | 3.1062 | met |
+| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.83 / -0.38 / -0.27 / -0.17 | -0.65 / -0.48 / -0.38 / -0.20 | -0.27 / -0.22 / -0.22 / -0.16 | -1.63 / -0.58 / -0.28 / -0.15 | met |
+| vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 89.7 / 83.2 | 89.8 / 83.2 | 89.8 / 83.0 | 89.7 / 83.3 | met |
+| bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | met |
+| main_tt (wrong outcomes, whole3) | 0 | I segment 4, C segment 2 (by hand, before the right neighbour was mended) | | | | unmet: pending |
+| seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
+| main_all, settle_c, power | | whole_c outside CI | | | | pending |
+| offset_untrim, thr_err_trim_tr | | offset bench outside CI | | | | pending |
+| noise (mV rms, .noise estimate, stretch) | < 1.5 | 1.91 | 2.11 | 1.80 | 1.82 | stretch, unmet |
+| thr_err_trim, model_agree, logic_bench, flow rows | | not built | | | | pending |
 
-| project row | limit | figure (schematic) | status |
-|---|---|---|---|
-| extractor tie error W / L, k = 2 and 4 (mV) | within +-2 | within -0.30..0.23 (W), -0.10..1.09 (L), tt, ss_hot, ss_cold, ff_cold | met |
-| extractor settling W / L to 0.5 mV (us) | (4-tick phases: 1.0) | 0.62 to 0.77 / 0.81 to 0.98 | met |
-| write pedestal eps (mV) | within +-1.5 | 0.73 / 1.39 / -1.32 / 1.04 (tt, ss_hot, ss_cold, ff_cold) | met |
-| still-pixel read with kicks, T mode (mV) | within +-1.5 | 0.29 / 0.56 / 0.97 / 1.06 | met |
-| S droop over 1.25 ms, neighbours at the clamp (mV) | <= 2 | 0.02 to 0.12 | met |
-| PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 237 (ss_hot) | met |
-| test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4961 to 2.4976 / 3e-5 / 0.12 | met |
-| comparator decision, 1 mV (ns) | <= 50 | 2.0 to 3.6 | met |
-| RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.4 to 3.7 / 6.2 to 13.5 | met |
+| project row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| extractor tie error W, k = 2 / 4 (mV) | within +-2 | -0.30 / -0.04 | -0.37 / -0.12 | -0.25 / 0.23 | -0.27 / -0.20 | met |
+| extractor tie error L, k = 2 / 4 (mV) | within +-2 | -0.06 / 0.58 | 0.02 / 1.09 | -0.10 / 0.52 | -0.07 / -0.07 | met |
+| extractor settling W / L to 0.5 mV (us) | 4-tick phases | 0.76 / 0.88 | 0.77 / 0.98 | 0.62 / 0.81 | 0.74 / 0.89 | met |
+| write pedestal eps (mV) | within +-1.5 | 0.73 | 1.39 | -1.32 | 1.04 | met |
+| still pixel in T mode with the read kicks (mV) | within +-1.5 | 0.29 | 0.56 | 0.97 | 1.06 | met |
+| S droop over 1.25 ms, neighbours at the clamp (mV) | <= 2 | 0.02 | 0.12 | 0.05 | 0.06 | met |
+| PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 253 | 237 | 239 | 269 | met |
+| RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
+| comparator decision, 1 mV (ns) | <= 50 | 2.6 | 3.6 | 3.2 | 2.0 | met |
+| test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
+| bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
 
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
