@@ -23,9 +23,9 @@ and the design review.
 
 ## Block figures
 
-Runs: `signoff sim signoff/bectra.toml BENCH --corner C` on this tree (schematic), at the corners
-named; `signoff run signoff/bectra.toml` repeats every row at every corner (its table,
-`build/signoff/bectra/spec/table.md`, is the record of a run).
+Runs: one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra.toml`, every
+block bench at tt, ss_hot, ss_cold and ff_cold, schematic), and the whole-pair runs by hand at tt
+where marked.
 
 | block | figure | value | bench |
 |---|---|---|---|
@@ -37,10 +37,10 @@ named; `signoff run signoff/bectra.toml` repeats every row at every corner (its 
 | ext + pixel | still pixel in T mode, read kicks included | 0.29 / 0.56 / 0.97 / 1.06 mV | kick |
 | pixel | S droop over 1.25 ms, neighbours at the clamp | 0.02 to 0.12 mV | pixel_droop |
 | pixel | PD swing under the clamp at 30 pA, 85 C, 1.25 ms | 237 mV (C-mode load) | clamp (ss_hot) |
-| vga | gain error at gains 1, 2, 4, 8 (tt, 20-tick slot) | -0.83, -0.38, -0.27, -0.17 % | vga_gain |
+| vga | gain error at gains 1, 2, 4, 8 (20-tick slot; worst over the four corners) | -1.63 (ff_cold), -0.58, -0.38, -0.20 % | vga_gain |
 | ota | phase margin gain-1 loop / CMFB loop | 89.7 to 89.8 / 83.0 to 83.5 deg | vga_loop |
-| vga | input-referred noise (.noise estimate: ngspice has no periodic noise analysis) | 1.91 mV rms (tt) | noise |
-| vga + thref | trim reach / largest step (tt, 675-unit string) | -24.866 .. +24.868 mV / 3.113 mV | trim |
+| vga | input-referred noise (.noise estimate: ngspice has no periodic noise analysis) | 1.80 to 2.11 mV rms | noise |
+| vga + thref | trim reach / largest step (675-unit string, four corners) | -24.67 to -24.87 .. +24.73 to +24.87 mV / 3.106 to 3.116 mV | trim |
 | comp | decision for 1 mV | 2.0 to 3.6 ns | comp |
 | tsrc | LSB / INL / settling to 0.1 LSB | 2.4961 to 2.4976 mV / 3e-5 LSB / 0.12 us | tsrc |
 | ls_rst | to within 10 mV of VAB / VAB bump | 2.4 to 3.7 ns / 6.2 to 13.5 mV | ls_rst |
