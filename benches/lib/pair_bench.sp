@@ -9,11 +9,14 @@
 * The scene file also defines gap (ticks) as a parameter; its bits are tied here.
 *
 * What is real here: the readout logic (rtl/readout.sv in d_cosim) drives bectra's 1.2 V pins
-* through sg13g2 stdcell buffers; every bench pin comes through 1 kOhm with 2 ns edges; vref and vrst come through their source impedances (1 kOhm, 100 Ohm); each pixel
-* has a photodiode (kit junction + photocurrent), the left neighbour's S and MOD on pd<r>0 and a
-* right neighbour with its own photodiode and RST on pdr<r> (F8); each column's lines carry the
-* 124 undrawn rows (benches/lib/rows124.sp). Ideal: the supplies vdd, vddl and the sources
-* behind the 1 kOhm pin resistors, and the photocurrents (the bench's light).
+* through 1 kOhm with 1 ns edges, and every bench pin comes through 1 kOhm with 2 ns edges; vref
+* and vrst come through their source impedances (1 kOhm, 100 Ohm); each pixel has a photodiode
+* (kit junction + photocurrent); the left neighbour's S and MOD sit on pd<r>0 and a right
+* neighbour with its photodiode and RST on pdr<r> (F8), their inputs read with their row on
+* stand-ins of columns -1 and 2; each column's lines carry the 124 undrawn rows
+* (benches/lib/rows124.sp). Ideal: the supplies vdd, vddl, the sources behind the pin resistors,
+* the photocurrents (the bench's light) and the stand-in columns' lines, which follow columns 0
+* and 1.
 .include $ROOT/benches/lib/readout_cosim.sp
 .include $ROOT/benches/lib/photodiode.sp
 .include $ROOT/benches/lib/neighbours.sp
