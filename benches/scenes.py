@@ -23,7 +23,7 @@ in C mode also the left neighbour's S through MOD, C_S). A pixel whose exposure 
 gets the charge that takes it to the nominal clamp early in the gap, then the photocurrent that
 its exposure means over a real 1.25 ms frame (at most 300 pA) until its reset: the clamp then
 holds it at a realistic current during the read, not at the tens of nA of a compressed frame.
-C_PD and C_S are estimates; the scorer judges every read against the simulated PD and S.
+C_PD and C_S are tt figures; the scorer judges every read against the simulated PD and S.
 """
 import os
 import re
@@ -34,8 +34,8 @@ RTL = os.path.join(ROOT, "rtl", "readout.sv")
 
 TCLK = 250e-9          # 4 MHz readout clock
 MODE_BITS = {"I": (0, 0), "T": (0, 1), "C": (1, 0)}
-C_PD = 68e-15          # PD node in T/I: photodiode ~28 fF at 1.4 V, the 32 fF PD cmim, junctions, gates
-C_S = 63e-15           # left neighbour's S (59 fF cmim) + its MOD junction and input gates
+C_PD = 74e-15          # PD node in the light window: 73.4-74.7 fF at 1.6-1.25 V (.ac at tt)
+C_S = 74e-15           # left neighbour's S through MOD: 73.9-74.0 fF (.ac at tt)
 T_EDGE = 20e-9         # light and pin edges
 VRST = 1.60
 CLAMP = 1.25           # anti-blooming clamp level (nominal), T and C
