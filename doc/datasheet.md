@@ -46,8 +46,8 @@ where marked.
 | ls_rst | to within 10 mV of VAB / VAB bump | 2.4 to 3.7 ns / 6.2 to 13.5 mV | ls_rst |
 | readout | Icarus bench checks / unknown outputs after reset | 0 failed / 0 | logic |
 | whole pair, I mode (tt) | VGA output at gain 1 linear (within 30 mV + 3%) up to | 1094 mV of intensity | whole3 I segment |
-| whole pair, I mode (tt) | vmin at the signal read against the lowest input, 1.3 / 1.0 V exposure | +248 / +54 mV (F16 misses) | whole3 I segment |
-| whole pair, C mode (tt) | edge between rows 1 and 2 (pairing B) | 130.7 mV read, fires in both columns | whole3 C segment |
+| whole pair, I mode (tt) | vmin at the signal read against the lowest input, 1.3 / 1.0 V exposure | +335 / +102 mV (F16 misses) | whole3 I segment, signoff sim at tt, scene nodes at 74 fF |
+| whole pair, C mode (tt) | edge between rows 1 and 2 (pairing B), 100 mV intended | 102.0 / 101.6 mV at the pixels, fires in both columns | whole3 C segment, signoff sim at tt, scene nodes at 74 fF |
 
 ## CPU time (one thread, this machine)
 
