@@ -207,8 +207,10 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   edges of whole3_c then read 101.6-111.0 mV for 100 mV intended (tt, schematic).
 - **whole3_t stopped at 79.26 us** ('timestep too small', after a singular matrix at an internal
   node of a PMOS in the thp level shifter) once the scene's light follows the 74 fF nodes; the
-  run before, with the smaller light, went through. Not mended yet: runs without XSPICE's
-  truncation tolerance raised, and with a 1 Tohm shunt on every node, were started at tt.
+  run before, with the smaller light, went through. The same deck with XSPICE's truncation
+  tolerance at 1 (no `xtrtol=2`) went through at 48 CPU-s per simulated us against 31: 2 wrong
+  outcomes, the +46 and -46 mV steps (44.6 and 46.6 mV at the pixels) do not fire, so the
+  untrimmed threshold sits above 46.6 mV. Not mended yet.
 
 ## Simulation cost of the whole pair
 
