@@ -40,7 +40,7 @@ signoff: build
 BENCHES = whole3 trim vga_gain vga_loop bias_start noise tie pixel_write \
           ls_rst clamp comp tsrc logic kick pixel_droop
 LONG    ?= benches/long.toml
-LONG_BENCHES = whole_c seq offset
+LONG_BENCHES = whole_c seq offset pd_cap l_floor
 .PHONY: $(BENCHES) $(LONG_BENCHES)
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

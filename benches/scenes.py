@@ -34,8 +34,8 @@ RTL = os.path.join(ROOT, "rtl", "readout.sv")
 
 TCLK = 250e-9          # 4 MHz readout clock
 MODE_BITS = {"I": (0, 0), "T": (0, 1), "C": (1, 0)}
-C_PD = 74e-15          # PD node in the light window: 73.4-74.7 fF at 1.6-1.25 V (.ac at tt)
-C_S = 74e-15           # left neighbour's S through MOD: 73.9-74.0 fF (.ac at tt)
+C_PD = 74e-15          # PD node in the light window: 73.4-74.7 fF at 1.6-1.25 V (make pd_cap, tt)
+C_S = 74e-15           # left neighbour's S through MOD: 73.9-74.0 fF (make pd_cap, tt)
 T_EDGE = 20e-9         # light and pin edges
 VRST = 1.60
 CLAMP = 1.25           # anti-blooming clamp level (nominal), T and C

@@ -239,7 +239,7 @@ outside CI for its CPU time.
      - blocks a row as scored
      - Events judged at every exposure; F16 judged on vmin against the lowest input (10 mV); the
        output's linear range at gain 1 printed.
-     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stays 248 and 54 mV above PD at 1.3 and 1.0 V (F16); cause and a first resizing in doc/failures.md
+     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stays 335 and 102 mV above PD at 1.3 and 1.0 V (F16; signoff sim whole3 at tt, schematic, scene nodes at 74 fF; the CI run before: 248 and 54 mV); ``l_floor`` (benches/long.toml) measures the floor; cause and a first resizing in doc/failures.md
    * - L8
      - C mode read only fixed pairs: an edge between rows 1 and 2 never fired.
      - blocks C-mode coverage

@@ -168,9 +168,10 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **vmin does not follow PD below about 0.6 V** (F16, I mode). In the L phase the winning line
   sits one follower Vgs (1.03 V, xnf 1u/2u at 1.5 uA) above gcn (0.81 V, loads 4u/4u through
   their limiter): 1.84 V, while the winning PMOS input's source vp falls to 1.94 V at PD 0.3 V,
-  so the input goes into triode. A DC sweep of the L phase (one column, rows124 loads, tt):
-  vmin - PD is +12.9 mV at PD 0.67 V, +216 mV at 0.3 V. With followers of 8u/1u: +1.1 mV at
-  0.67 V, +49.7 at 0.3 V (line 1.63 V). With followers of 8u/1u and line loads and the
+  so the input goes into triode. `make l_floor` (L phase held, PD ramped, one column with the
+  rows124 loads, tt, schematic): vmin - PD is +12.6 mV at PD 0.67 V, +220 mV at 0.3 V and
+  +306 mV at 0.2 V. The same deck on edited copies of ext, not in the tree: with followers of
+  8u/1u, +1.1 mV at 0.67 V and +49.7 at 0.3 V (line 1.63 V). With followers of 8u/1u and line loads and the
   replica's load of 8u/2u (gcn 0.70 V, line 1.50 V): +2.0 mV at 0.56 V, +12.7 mV at 0.3 V,
   +39.6 mV at 0.2 V; the tie bench with it at tt meets every tie row (L ties 0.16-0.70 mV, L
   settling 0.80 us against 0.88). It still misses F16's 10 mV at 0.3 V, and it is not taken
@@ -202,13 +203,14 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   listed in signoff/pending.
 
 - **Scene steps read 9 to 11% small** (whole3_t in CI: +46 and -46 mV steps at 40.9 and 42.8
-  mV). The scenes took the PD node as 68 fF and S as 63 fF; an .ac of the pixel at tt gives
-  73.4-74.7 fF for PD (1.6 to 1.25 V) and 74.0 fF for S through MOD. Both are now 74 fF; the C
-  edges of whole3_c then read 101.6-111.0 mV for 100 mV intended (tt, schematic).
+  mV). The scenes took the PD node as 68 fF and S as 63 fF; `make pd_cap` (an .ac of the pixel, tt,
+  schematic) gives 73.4-74.7 fF for PD (1.6 to 1.25 V) and 73.9-74.0 fF for S through MOD. Both
+  are now 74 fF; the C edges of whole3_c then measure 101.6-111.0 mV at the pixels for 100 mV
+  intended (signoff sim whole3 at tt, schematic).
 - **whole3_t stopped at 79.26 us** ('timestep too small', after a singular matrix at an internal
   node of a PMOS in the thp level shifter) once the scene's light follows the 74 fF nodes; the
-  run before, with the smaller light, went through. The same deck with XSPICE's truncation
-  tolerance at 1 (no `xtrtol=2`) went through at 48 CPU-s per simulated us against 31: 2 wrong
+  run before, with the smaller light, went through. A copy of the same deck, run by hand with
+  XSPICE's truncation tolerance at 1 (no `xtrtol=2`) went through at 48 CPU-s per simulated us against 31: 2 wrong
   outcomes, the +46 and -46 mV steps (44.6 and 46.6 mV at the pixels) do not fire, so the
   untrimmed threshold sits above 46.6 mV. Not mended yet.
 
