@@ -169,10 +169,10 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   sits one follower Vgs (1.03 V, xnf 1u/2u at 1.5 uA) above gcn (0.81 V, loads 4u/4u through
   their limiter): 1.84 V, while the winning PMOS input's source vp falls to 1.94 V at PD 0.3 V,
   so the input goes into triode. `make l_floor` (L phase held, PD ramped, one column with the
-  rows124 loads, tt, schematic): vmin - PD is +12.6 mV at PD 0.67 V, +220 mV at 0.3 V and
-  +306 mV at 0.2 V. The same deck on edited copies of ext, not in the tree: with followers of
-  8u/1u, +1.1 mV at 0.67 V and +49.7 at 0.3 V (line 1.63 V). With followers of 8u/1u and line
-  loads and the replica's load of 8u/2u (gcn 0.70 V, line 1.50 V): +2.0 mV at 0.56 V, +12.7 mV at 0.3 V,
+  rows124 loads, tt, schematic): vmin - PD is +12.6 mV at PD 0.67 V, +220 mV at 0.3 V and +306
+  mV at 0.2 V. The same deck on edited copies of ext, not in the tree: with followers of 8u/1u,
+  +1.1 mV at 0.67 V and +49.7 at 0.3 V (line 1.63 V). With followers of 8u/1u and line loads and
+  the replica's load of 8u/2u (gcn 0.70 V, line 1.50 V): +2.0 mV at 0.56 V, +12.7 mV at 0.3 V,
   +39.6 mV at 0.2 V; the tie bench with it at tt meets every tie row (L ties 0.16-0.70 mV, L
   settling 0.80 us against 0.88). It still misses F16's 10 mV at 0.3 V, and it is not taken
   until the tie, kick, clamp and write benches have run with it at every corner.
@@ -211,8 +211,8 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   node of a PMOS in the thp level shifter) once the scene's light follows the 74 fF nodes; the
   run before, with the smaller light, went through. A copy of the same deck, run by hand with
   XSPICE's truncation tolerance at 1 (no `xtrtol=2`), went through at 48 CPU-s per simulated us
-  against 31, with 2 wrong outcomes: the +46 and -46 mV steps (44.6 and 46.6 mV at the pixels) do not fire, so the
-  untrimmed threshold sits above 46.6 mV. Not mended yet.
+  against 31, with 2 wrong outcomes: the +46 and -46 mV steps (44.6 and 46.6 mV at the pixels)
+  do not fire, so the untrimmed threshold sits above 46.6 mV. Not mended yet.
 
 ## Simulation cost of the whole pair
 
