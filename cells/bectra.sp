@@ -1,13 +1,3 @@
-* bectra: the Bectra column pair - two event columns, 4 x 2 smart pixels, the electrical test
-* source, the threshold/trim divider, the shared bias and the level shifters from the 1.2 V logic.
-* Hierarchy only; every device lives in the leaf cells (cells/*.sp). Ports follow doc/interfaces.md.
-*
-* Analog pins: vdd vss vddl vref vrst; pd<r><c> the pixels' photodiode nodes (the bench hangs its
-* photodiode models on them); pdr<r> the right neighbour's PD (column 2 of the array); the column
-* lines c<c>b0 c<c>bb0 c<c>b1 c<c>bb1 c<c>vn c<c>vp and the vdd-level row lines rowrst<r>, modh
-* continue into the rest of the 128-row array, so the bench attaches the 124 load rows and the
-* neighbours there. Logic pins (vddl levels): the readout controls, the static gain, threshold and
-* trim pins, and event0/event1 out.
 .subckt bectra vdd vss vddl vref vrst
 + pd00 pd01 pd10 pd11 pd20 pd21 pd30 pd31 pdr0 pdr1 pdr2 pdr3
 + c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp rowrst0 rowrst1 rowrst2 rowrst3 modh
@@ -15,14 +5,17 @@
 + phw phl wr tseln tselp ca cb cx az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
 + pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 tena tenb event0 event1
 
-* shared bias: unit-current gates for both columns and the anti-blooming level
+* ---- BIAS
+* unit gates and anti-blooming level, shared
 Xbias vbn vbp vab vdd vss bias
 
-* row drivers: RST (three-level, F13), SP, selects; MOD is global
+* ---- ROW DRIVERS
+* RST to vdd, vab or vss
 Xlsrst0 rst0 rst_ab rowrst0 vab vddl vdd vss ls_rst
 Xlsrst1 rst1 rst_ab rowrst1 vab vddl vdd vss ls_rst
 Xlsrst2 rst2 rst_ab rowrst2 vab vddl vdd vss ls_rst
 Xlsrst3 rst3 rst_ab rowrst3 vab vddl vdd vss ls_rst
+* SP, selects, global MOD
 Xlssp0 sp0 sph0 sphb0 vddl vdd vss ls_up
 Xlssp1 sp1 sph1 sphb1 vddl vdd vss ls_up
 Xlssp2 sp2 sph2 sphb2 vddl vdd vss ls_up
@@ -37,7 +30,8 @@ Xlssp_2 selp2 selph2 selpb2 vddl vdd vss ls_up
 Xlssp_3 selp3 selph3 selpb3 vddl vdd vss ls_up
 Xlsmod mod modh modhb vddl vdd vss ls_up
 
-* column phase controls, shared by both columns
+* ---- COLUMN PHASES
+* shared by both columns
 Xlsphw phw phwh phwhb vddl vdd vss ls_up
 Xlsphl phl phlh phlhb vddl vdd vss ls_up
 Xlswr wr wrh wrhb vddl vdd vss ls_up
@@ -52,7 +46,7 @@ Xlspe0 pe0 pe0h pe0hb vddl vdd vss ls_up
 Xlspe1 pe1 pe1h pe1hb vddl vdd vss ls_up
 Xlsclk clk_cmp clkh clkhb vddl vdd vss ls_up
 
-* test source controls
+* ---- TEST SOURCE CONTROLS
 Xlscode0 code0 ch0 chb0 vddl vdd vss ls_up
 Xlscode1 code1 ch1 chb1 vddl vdd vss ls_up
 Xlscode2 code2 ch2 chb2 vddl vdd vss ls_up
@@ -61,7 +55,8 @@ Xlscode4 code4 ch4 chb4 vddl vdd vss ls_up
 Xlshalf half halfh halfhb vddl vdd vss ls_up
 Xlstsen tsrc_en tsenh tsenhb vddl vdd vss ls_up
 
-* static pins: gain, threshold code, trims and trim enables (column 0: ta, tena; column 1: tb, tenb)
+* ---- STATIC PINS
+* gain, threshold code, trims; ta and tena column 0, tb and tenb column 1
 Xlsg0 g0 g0h g0hb vddl vdd vss ls_up
 Xlsg1 g1 g1h g1hb vddl vdd vss ls_up
 Xlsthr0 thr0 thr0h thr0hb vddl vdd vss ls_up
@@ -79,7 +74,10 @@ Xlstb3 tb3 tb3h tb3hb vddl vdd vss ls_up
 Xlstena tena tenah tenahb vddl vdd vss ls_up
 Xlstenb tenb tenbh tenbhb vddl vdd vss ls_up
 
-* pixels: rows 0 and 2 on lines b0/bb0, rows 1 and 3 on b1/bb1; pdr of column 0 is column 1's PD
+* ---- PIXELS
+* rows 0 and 2 on b0/bb0, rows 1 and 3 on b1/bb1
+* Four of the 128 rows are drawn. The column lines, rowrst<r> and modh continue to the other
+* 124 rows, and pdr<r> to the right neighbour's PD; the bench attaches both.
 Xpx00 pd00 pd01 c0b0 c0bb0 c0vn c0vp rowrst0 sph0 modh selnh0 selpb0 vrst vdd vss pixel
 Xpx01 pd01 pdr0 c1b0 c1bb0 c1vn c1vp rowrst0 sph0 modh selnh0 selpb0 vrst vdd vss pixel
 Xpx10 pd10 pd11 c0b1 c0bb1 c0vn c0vp rowrst1 sph1 modh selnh1 selpb1 vrst vdd vss pixel
@@ -89,12 +87,13 @@ Xpx21 pd21 pdr2 c1b0 c1bb0 c1vn c1vp rowrst2 sph2 modh selnh2 selpb2 vrst vdd vs
 Xpx30 pd30 pd31 c0b1 c0bb1 c0vn c0vp rowrst3 sph3 modh selnh3 selpb3 vrst vdd vss pixel
 Xpx31 pd31 pdr3 c1b1 c1bb1 c1vn c1vp rowrst3 sph3 modh selnh3 selpb3 vrst vdd vss pixel
 
-* test source (shared by both columns' test rows) and the threshold/trim divider
+* ---- TEST SOURCE AND THRESHOLD DIVIDER
+* test source shared by both test rows
 Xtsrc vrst ch0 chb0 ch1 chb1 ch2 chb2 ch3 chb3 ch4 chb4 halfh halfhb tsenh tsenhb tbase tstep vdd vss tsrc
 Xthref vref thr0h thr0hb thr1h thr1hb thr2h thr2hb thr3h thr3hb ta0h ta0hb ta1h ta1hb ta2h ta2hb ta3h ta3hb
 + tb0h tb0hb tb1h tb1hb tb2h tb2hb tb3h tb3hb tenah tenahb tenbh tenbhb vthr vtlo vtrima vtrimb vmid vdd vss thref
 
-* the two event columns
+* ---- EVENT COLUMNS
 Xcol0 c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp
 + phwh phwhb phlh phlhb wrh wrhb tselnh tselphb tstep tbase
 + azh azhb cah cahb cbh cbhb cxh cxhb thph thphb clkh clkhb g0h g0hb g1h g1hb

@@ -1,7 +1,3 @@
-* column: one Bectra event column = extractor (ext) + switched-capacitor VGA (vga) + comparator (comp).
-* Hierarchy only; every device lives in the leaf cells. Ports follow doc/interfaces.md.
-* Branch lines b0 bb0 b1 bb1 and the common-source lines vn vp run up the pixel column; the
-* phase controls arrive as complementary vdd-level pairs from the level shifters in bectra.
 .subckt column b0 bb0 b1 bb1 vn vp
 + phw phwb phl phlb wr wrb tseln tselpb tstep tbase
 + az azb ca cab cb cbb cx cxb thp thpb clk clkb g0 g0b g1 g1b
