@@ -1,5 +1,6 @@
 # Bectra column pair: build, benches and tests.
-#   make            builds what the benches need (the readout logic for d_cosim)
+#   make            builds what the benches need (the readout logic for d_cosim) and the drawn group
+#   make gds        draws the group from layout/group.py into build/gds/group.gds
 #   make demo       the whole column pair at typical, in I, T and C modes (bench whole3)
 #   make scenes     regenerates the scene files (benches/gen, tests/cases) from benches/scenes.py
 #   make test       the project's own tests: measurement code, logic bench
@@ -16,7 +17,7 @@ all: build
 
 include mk/*.mk
 
-build: rtl-cosim
+build: rtl-cosim gds
 
 demo: build
 	signoff sim $(CONFIG) whole3 --corner tt

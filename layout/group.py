@@ -1,0 +1,516 @@
+# Drawn group: the 2x2 pixels and both columns' ext on IHP SG13G2, from the kit's PCells.
+# klayout -zz -r layout/group.py, run from the project root with
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout; writes build/gds/group.gds.
+import os
+import re
+import pya
+
+# ---- SIZES
+# (w um, l um, m) as cells/pixel.sp and cells/ext.sp give them, and the drawn fingers: a device
+# of m units is drawn as one device of total width w*m in that many fingers. Capacitors: (w, l).
+PIXEL = {
+    'xrst': (1, 1.5, 1, 1), 'xsp': (0.3, 0.45, 1, 1), 'xmod': (0.3, 0.45, 1, 1),
+    'xnpd': (1, 1.5, 1, 1), 'xns': (1, 1.5, 1, 1),
+    'xnsp': (0.5, 0.45, 1, 1), 'xnss': (0.5, 0.45, 1, 1),
+    'xppd': (1.5, 1, 1, 1), 'xps': (1.5, 1, 1, 1),
+    'xpsp': (0.5, 0.45, 1, 1), 'xpss': (0.5, 0.45, 1, 1),
+    'xcs': (6.2, 6.2), 'xcpd': (4.6, 4.6),
+}
+EXT = {
+    'xvpk': (1, 0.45, 1, 1), 'xvnk': (1, 0.45, 1, 1),
+    'xdcp': (18.2, 18.2), 'xdcn': (18.2, 18.2),
+    'xtn': (1, 4, 6, 3), 'xtns': (1, 0.45, 1, 1),
+    'xgpu': (4, 4, 3, 3), 'xgpus': (1, 0.45, 1, 1),
+    'xrnlm': (4, 4, 8, 4), 'xrnw': (2, 0.45, 1, 1), 'xrnl': (4, 2, 1, 1),
+    'xrn': (1, 1.5, 1, 1), 'xrns': (0.5, 0.45, 1, 1),
+    'xfsk': (1, 4, 6, 3),
+    'xlsq': (1, 4, 1, 1), 'xlss': (1, 0.45, 1, 1), 'xlsf': (2, 1, 1, 1), 'xlsh': (1, 0.45, 1, 1),
+    'xccs': (1, 0.45, 1, 1),
+    'xwg': (1, 0.45, 1, 1), 'xwgh': (1, 0.45, 1, 1),
+    'xtp': (4, 4, 6, 3), 'xtps': (1, 0.45, 1, 1),
+    'xgnd': (1, 4, 3, 1), 'xgnds': (1, 0.45, 1, 1),
+    'xfsr': (4, 4, 6, 3),
+    'xhsq': (4, 4, 1, 1), 'xhss': (1, 0.45, 1, 1), 'xhsf': (4, 1, 1, 1), 'xhsl': (1, 0.45, 1, 1),
+    'xcfs': (1, 0.45, 1, 1),
+    'xtsn0': (0.5, 0.45, 1, 1), 'xtsn1': (0.5, 0.45, 1, 1),
+    'xtsp0': (0.5, 0.45, 1, 1), 'xtsp1': (0.5, 0.45, 1, 1),
+    # L phase: followers, replica load and line loads, kept together for a resize
+    'xnf0': (1, 2, 1, 1), 'xnf1': (1, 2, 1, 1), 'xnf2': (1, 2, 1, 1), 'xnf3': (1, 2, 1, 1),
+    'xrpl': (4, 4, 1, 1), 'xrp': (1.5, 1, 1, 1), 'xrps': (0.5, 0.45, 1, 1),
+    'xrpw': (1, 0.45, 1, 1), 'xrplm': (1, 4, 8, 2),
+}
+for i in range(4):
+    EXT.update({
+        f'xpl{i}': (4, 2, 1, 1), f'xplm{i}': (4, 4, 8, 4),
+        f'xpwp{i}': (2, 0.45, 1, 1), f'xpsw{i}': (2, 0.45, 1, 1),
+        f'xpf{i}': (4, 1, 1, 1), f'xpfs{i}': (1, 0.45, 1, 1), f'xpfe{i}': (1, 0.45, 1, 1),
+        f'xcc{i}': (4, 0.5, 1, 1), f'xws{i}': (2, 0.45, 1, 1),
+        f'xwl{i}': ((16, 18.1)[i % 2], 2, 1, 4),
+        f'xnl{i}': (4, 4, 1, 1), f'xnlm{i}': (1, 4, 8, 2),
+        f'xnwl{i}': (1, 0.45, 1, 1), f'xnsw{i}': (1, 0.45, 1, 1),
+        f'xnfs{i}': (1, 0.45, 1, 1), f'xnfe{i}': (1, 0.45, 1, 1),
+        f'xcf{i}': (4, 0.5, 1, 1),
+    })
+for i in (1, 3):
+    EXT[f'xpfw{i}'] = (1, 0.45, 1, 1)
+for i in range(10):
+    for side in 'sb':
+        EXT[f'xtin{i}{side}'] = (1, 15, 1, 1)
+        EXT[f'xtip{i}{side}'] = (1.5, 10, 1, 1)
+
+# ---- FLOORPLAN
+# Rows from the bottom; kind n (substrate), p (n-well at vdd) or g (n-well at gcp).
+# 'D:w:l' is a dummy with every terminal on the row's rail; taps are added every 12 um.
+TEST_N = ['xtin0s xtin0b xtin1b xtin1s', 'xtin2b xtin2s xtin3s xtin3b', 'xtin4s xtin4b xtin5b xtin5s',
+          'xtin6b xtin6s xtin7s xtin7b', 'xtin8s xtin8b xtin9b xtin9s']
+TEST_P = ['xtip0s xtip0b xtip1s xtip1b xtip2s', 'xtip2b xtip3s xtip3b xtip4s xtip4b',
+          'xtip5s xtip5b xtip6s xtip6b xtip7s', 'xtip7b xtip8s xtip8b xtip9s xtip9b']
+EXT_ROWS = (
+    [('n', r) for r in TEST_N] + [('p', r) for r in TEST_P] + [
+        ('n', 'D:1:4 xnlm0 xnlm1 xrplm xnlm2 xnlm3 D:1:4'),
+        ('n', 'D:4:4 xnl0 xnl1 xrpl xnl2 xnl3 D:4:4 xnf0 xnf1 xnf2 xnf3 xcf0 xcf1 xcf2 xcf3'),
+        ('n', 'xtn xfsk xgnd xlsq xlsf D:1:1.5 xrn D:1:1.5 xrns'),
+        ('n', 'xvnk xtns xgnds xlss xccs xhsl xrpw xtsn0 xtsn1 xnwl0 xnsw0 xnwl1 xnsw1 xnwl2 xnsw2'
+              ' xnwl3 xnsw3'),
+        ('n', 'xpfs0 xpfe0 xpfw1 xpfs1 xpfe1 xpfs2 xpfe2 xpfw3 xpfs3 xpfe3'),
+        ('g', 'xpf0 xpf1 xpf2 xpf3'),
+        ('p', 'xvpk xgpus xpwp0 xpsw0 xpwp1 xpsw1 xrnw xpwp2 xpsw2 xpwp3 xpsw3 xlsh xwg xwgh'
+              ' xws0 xws1 xws2 xws3'),
+        ('p', 'xtps xnfs0 xnfe0 xnfs1 xnfe1 xnfs2 xnfe2 xnfs3 xnfe3 xhss xcfs xrps xtsp0 xtsp1'),
+        ('p', 'xtp xfsr xhsq xhsf D:1.5:1 xrp D:1.5:1'),
+        ('p', 'xwl0 xwl1 xwl2 xwl3'),
+        ('p', 'D:4:2 xpl0 xpl1 xrnl xpl2 xpl3 D:4:2 xcc0 xcc1 xcc2 xcc3'),
+        ('p', 'D:4:4 xplm0 xplm1 xrnlm D:4:4'),
+        ('p', 'xplm2 xplm3 xgpu'),
+    ])
+PIXEL_ROWS = [('n', 'xrst xmod xsp xnsp xnpd xns xnss'), ('p', 'xpsp xppd xps xpss')]
+PIXEL_DUMMY = {'n': 'D:1:1.5', 'p': 'D:1.5:1'}
+PIXEL_PITCH = 20.0
+# capacitors: (device, x, anchor): ext's over an ext row, the pixel's at y above its first row
+EXT_CAPS = [('xdcn', 2.0, 10), ('xdcp', 26.0, 10)]
+PIXEL_CAPS = [('xcs', 1.6, 0.6), ('xcpd', 11.6, 0.6)]
+
+GAP = 0.5          # between active areas in a row
+TAP_EVERY = 12.0
+PITCH = 0.42       # metal 2-4 track pitch
+LIB = 'SG13_dev'
+
+L = {name: (layer, 0) for name, layer in [
+    ('activ', 1), ('poly', 5), ('cont', 6), ('m1', 8), ('v1', 19), ('m2', 10), ('v2', 29),
+    ('m3', 30), ('v3', 49), ('m4', 50), ('v4', 66), ('m5', 67), ('tv1', 125), ('tm1', 126),
+    ('nwell', 31), ('psd', 14), ('tgo', 44)]}
+PIN = {'m3': (30, 2), 'm4': (50, 2)}
+
+
+def read_subckts(path, found):
+    text = re.sub(r'\n\+', ' ', open(path).read())
+    name = None
+    for line in text.splitlines():
+        line = line.split(';')[0].strip()
+        if not line or line.startswith('*'):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == '.subckt':
+            name = words[1]
+            found[name] = {'ports': words[2:], 'devices': []}
+        elif key == '.ends':
+            name = None
+        elif name and key.startswith('x'):
+            params = dict(w.split('=') for w in words if '=' in w)
+            nodes = [w for w in words[1:] if '=' not in w]
+            found[name]['devices'].append((words[0], nodes[:-1], nodes[-1], params))
+
+
+def um(value):
+    return float(value.rstrip('u'))
+
+
+def check_sizes(cell, table, devices):
+    for name, nodes, model, params in devices:
+        size = table[name]
+        if model == 'cap_cmim':
+            want = size
+            got = (um(params['w']), um(params['l']))
+        else:
+            want = size[:3]
+            got = (um(params['w']), um(params['l']), int(params.get('m', 1)))
+        if tuple(float(v) for v in want) != tuple(float(v) for v in got):
+            raise SystemExit(f'size of {cell}.{name} is {got} in cells/{cell}.sp, {want} here')
+
+
+# ---- NETLIST
+cells = {}
+for f in ('group', 'pixel', 'ext'):
+    read_subckts(f'cells/{f}.sp', cells)
+check_sizes('pixel', PIXEL, cells['pixel']['devices'])
+check_sizes('ext', EXT, cells['ext']['devices'])
+PORTS = cells['group']['ports']
+INSTANCES = {}
+for inst, nodes, sub, _ in cells['group']['devices']:
+    INSTANCES[inst.lower()] = (sub, dict(zip(cells[sub]['ports'], nodes)))
+
+
+def flat_devices(inst):
+    sub, conn = INSTANCES[inst]
+    table = PIXEL if sub == 'pixel' else EXT
+    out = {}
+    for name, nodes, model, params in cells[sub]['devices']:
+        nets = [conn.get(n, f'{inst}_{n}') for n in nodes]
+        out[name] = (model, nets, table[name])
+    return out
+
+
+# ---- LAYOUT
+ly = pya.Layout()
+ly.technology_name = 'sg13g2'
+ly.dbu = 0.001
+top = ly.create_cell('group')
+lay = {k: ly.layer(*v) for k, v in L.items()}
+pins = {k: ly.layer(*v) for k, v in PIN.items()}
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = ly.create_cell(kind, LIB, {k: str(v) for k, v in params.items()})
+        pcells[key] = cell.cell_index() if cell else None
+        if cell is None:
+            raise SystemExit(f'no PCell {kind} {params}')
+    return pcells[key]
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(lay[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def fmt(v):
+    return f'{v:.3f}'.rstrip('0').rstrip('.') + 'u'
+
+
+def shape_boxes(cell, layer):
+    out = set()
+    for it in cell.begin_shapes_rec(lay[layer]):
+        b = it.shape().bbox().transformed(it.trans()).to_dtype(ly.dbu)
+        out.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+    return out
+
+
+class Item:
+    """A device, dummy or tap in a row: its width and its terminals (net, x, y) at row origin."""
+
+    def __init__(self, kind, nets=None, w=0.0, l=0.0, ng=1, model=''):
+        self.kind, self.nets, self.w, self.l, self.ng, self.model = kind, nets, w, l, ng, model
+        if kind == 'tap':
+            self.width, self.height = 1.0, 0.78
+        else:
+            self.fw = w / ng
+            cell = ly.cell(pcell('nmosHV' if 'nmos' in model else 'pmosHV',
+                                 w=fmt(w), l=fmt(l), ng=ng))
+            act = cell.bbox_per_layer(lay['activ']).to_dtype(ly.dbu)
+            self.width, self.height = act.width(), self.fw
+            self.fingers = sorted((b[0], b[2]) for b in shape_boxes(cell, 'poly'))
+            self.strips = sorted({round((b[0] + b[2]) / 2, 3) for b in shape_boxes(cell, 'm1')})
+            assert len(self.strips) == ng + 1 and len(self.fingers) == ng, (model, w, l, ng)
+
+    def terminals(self):
+        if self.kind == 'tap':
+            return [(self.nets, 0.5, 0.39)]
+        d, g, s, _ = self.nets
+        out = [((s, d)[i % 2], x, self.fw - 0.155) for i, x in enumerate(self.strips)]
+        out.append((g, self.gate_x(), self.fw + 0.4))
+        return out
+
+    def draw(self, x0, y0, well):
+        t = pya.DTrans(x0, y0)
+        if self.kind == 'tap':
+            cell = pcell('ptap1' if well == 'n' else 'ntap1', w='1u', l='0.78u')
+            top.insert(pya.DCellInstArray(cell, t))
+            return
+        cell = pcell('nmosHV' if 'nmos' in self.model else 'pmosHV',
+                     w=fmt(self.w), l=fmt(self.l), ng=self.ng)
+        top.insert(pya.DCellInstArray(cell, t))
+        fw = self.fw
+        for x in self.strips:
+            square('m1', x0 + x, y0 + fw - 0.155, 0.155)
+        fl, fr = self.fingers[0][0], self.fingers[-1][1]
+        for a, b in self.fingers:
+            box('poly', x0 + a, y0 + fw, x0 + b, y0 + fw + 0.25)
+        gx = self.gate_x()
+        box('poly', x0 + min(fl, gx - 0.15), y0 + fw + 0.25, x0 + max(fr, gx + 0.15), y0 + fw + 0.55)
+        square('cont', x0 + gx, y0 + fw + 0.4, 0.08)
+        square('m1', x0 + gx, y0 + fw + 0.4, 0.155)
+
+    def gate_x(self):
+        a, b = self.fingers[0]
+        return snap((a + b) / 2)
+
+
+def make_item(token, devices, well):
+    rail = 'vss' if well == 'n' else 'vdd'
+    model = 'sg13_hv_nmos' if well == 'n' else 'sg13_hv_pmos'
+    if token.startswith('D:'):
+        _, w, l = token.split(':')
+        return Item('dummy', [rail] * 4, float(w), float(l), 1, model)
+    model_, nets, size = devices[token]
+    w, l, m, ng = size
+    return Item('mos', nets, w * m, l, ng, model_)
+
+
+class Row:
+    def __init__(self, well, bulk):
+        self.well, self.bulk = well, bulk
+        self.items = []       # (x, item)
+        self.segments = [(0, bulk)]
+        self.x = 0.0
+        self.last_tap = 0.0
+
+    def add(self, item):
+        if item.kind != 'tap' and (not self.items or self.x - self.last_tap > TAP_EVERY):
+            self.add_tap()
+        if item.kind == 'mos' and item.nets[3] != self.bulk:
+            raise SystemExit(f'bulk {item.nets[3]} in a row of {self.bulk}')
+        self.items.append((self.x, item))
+        self.x += item.width + GAP
+        if item.kind == 'tap':
+            self.last_tap = self.x
+
+    def add_tap(self):
+        self.x += 0.1 if self.items else 0
+        self.add(Item('tap', self.bulk))
+        self.x += 0.1
+
+    def new_segment(self, x, bulk):
+        if self.items[-1][1].kind != 'tap':
+            self.add_tap()
+        self.x = max(self.x, x)
+        self.last_tap = -TAP_EVERY
+        self.bulk = bulk
+        self.segments.append((len(self.items), bulk))
+
+    def close(self):
+        if self.items[-1][1].kind != 'tap':
+            self.add_tap()
+        self.height = max(it.height for _, it in self.items)
+
+    def parts(self):
+        bounds = [s for s, _ in self.segments] + [len(self.items)]
+        return [self.items[a:b] for a, b in zip(bounds, bounds[1:])]
+
+    def terminals(self):
+        return [(net, x + tx, ty) for x, it in self.items for net, tx, ty in it.terminals()]
+
+
+# ---- ROWS
+ext_devices = [flat_devices('xext0'), flat_devices('xext1')]
+
+
+def ext_row(well, text, x1):
+    bulk = {'n': 'vss', 'p': 'vdd', 'g': 'xext0_gcp'}[well]
+    row = Row(well, bulk)
+    for col in (0, 1):
+        if col:
+            row.new_segment(x1, 'xext1_gcp' if well == 'g' else bulk)
+        for token in text.split():
+            row.add(make_item(token, ext_devices[col], well))
+        if not col:
+            width = row.x
+    row.close()
+    return row, width
+
+
+col_x1 = snap(max(ext_row(w, t, 0)[1] for w, t in EXT_ROWS) + 6.0)
+rows = [ext_row(w, t, col_x1)[0] for w, t in EXT_ROWS]
+first_pixel_row = len(rows)
+PIXEL_X0 = 4.5
+for r in (0, 1):
+    devs = [flat_devices(f'xpx{r}0'), flat_devices(f'xpx{r}1')]
+    for well, text in PIXEL_ROWS:
+        row = Row(well, 'vss' if well == 'n' else 'vdd')
+        row.add(make_item(PIXEL_DUMMY[well], devs[0], well))
+        for c in (0, 1):
+            assert row.x <= PIXEL_X0 + c * PIXEL_PITCH, 'pixel wider than its pitch'
+            row.x = PIXEL_X0 + c * PIXEL_PITCH
+            row.add_tap()
+            for token in text.split():
+                row.add(make_item(token, devs[c], well))
+        row.add_tap()
+        row.add(make_item(PIXEL_DUMMY[well], devs[1], well))
+        row.close()
+        rows.append(row)
+
+# ---- CAPACITORS
+# (net of the top plate, net of the bottom plate, side, x, anchor row); pads: bottom plate on an
+# M5 tab at the left, top plate through a TopMetal1 tab and TopVia1 onto an M5 island at the right
+caps = []
+for col, x1 in ((0, 0.0), (1, col_x1)):
+    devs = ext_devices[col]
+    for name, x, y in EXT_CAPS:
+        _, nets, size = devs[name]
+        caps.append((nets[0], nets[1], size[0], x1 + x, y))
+for r in (0, 1):
+    for c in (0, 1):
+        devs = flat_devices(f'xpx{r}{c}')
+        for name, x, y in PIXEL_CAPS:
+            _, nets, size = devs[name]
+            caps.append((nets[0], nets[1], size[0], PIXEL_X0 + c * PIXEL_PITCH + x,
+                         ('pixel', r, y)))
+
+
+def cap_pads(cap):
+    top_net, bottom_net, side, x, _ = cap
+    return [(bottom_net, snap(x - 0.95)), (top_net, snap(x + side + 1.51))]
+
+
+# ---- SPINES
+# Nets on several rows meet on a vertical Metal4 spine; the rows carry them on Metal3 tracks.
+net_rows = {}
+for k, row in enumerate(rows):
+    for net, x, y in row.terminals():
+        net_rows.setdefault(net, {}).setdefault(k, []).append(x)
+
+
+def cap_row(cap):
+    y = cap[4]
+    if isinstance(y, tuple):
+        return first_pixel_row + 2 * y[1], first_pixel_row + 2 * y[1] + 3
+    return int(y), int(y) + 6
+
+
+spines = []       # [net, x, row_lo, row_hi, rows joined, cap pad (index) or None]
+for i, cap in enumerate(caps):
+    lo, hi = cap_row(cap)
+    for net, x in cap_pads(cap):
+        target = min(net_rows[net], key=lambda k: abs(k - lo))
+        spines.append([net, x, min(lo, target), max(hi, target), [target], (i, net)])
+occupied = [(x, lo, hi) for _, x, lo, hi, _, _ in spines]
+
+
+def free(x, lo, hi):
+    return all(abs(x - ox) >= PITCH or hi < olo or lo > ohi for ox, olo, ohi in occupied)
+
+
+wide = sorted((n for n in net_rows if len(net_rows[n]) > 1), key=lambda n: -len(net_rows[n]))
+for net in wide:
+    ks = sorted(net_rows[net])
+    xs = sorted(x for k in ks for x in net_rows[net][k])
+    want = snap(round(xs[len(xs) // 2] / PITCH) * PITCH)
+    lo, hi = ks[0], ks[-1]
+    for step in range(2000):
+        x = snap(want + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
+        if x > 0 and free(x, lo, hi):
+            break
+    occupied.append((x, lo, hi))
+    spines.append([net, x, lo, hi, ks, None])
+
+# ---- CHANNELS
+for k, row in enumerate(rows):
+    spans = {}
+    for net, x, y in row.terminals():
+        spans.setdefault(net, []).append(x)
+    for net, x, lo, hi, joined, _ in spines:
+        if k in joined:
+            spans[net].append(x)
+    tracks, row.track = [], {}
+    for net in sorted(spans, key=lambda n: min(spans[n])):
+        a, b = min(spans[net]) - 0.15, max(spans[net]) + 0.15
+        if b - a < 0.8:
+            b = a + 0.8
+        for t, end in enumerate(tracks):
+            if end + 0.3 < a:
+                break
+        else:
+            t = len(tracks)
+            tracks.append(0)
+        tracks[t] = b
+        row.track[net] = (t, snap(a), snap(b))
+    row.ntracks = len(tracks)
+
+y = 0.0
+for row in rows:
+    row.y0 = snap(y + 1.0)
+    row.track_y0 = snap(row.y0 + row.height + 1.2)
+    row.top = snap(row.track_y0 + (row.ntracks - 1) * PITCH + 0.3)
+    y = row.top
+
+
+def track_y(row, net):
+    return snap(row.track_y0 + row.track[net][0] * PITCH)
+
+
+# ---- DRAW
+for k, row in enumerate(rows):
+    for x, it in row.items:
+        it.draw(x, row.y0, row.well)
+    for net, x, ty in row.terminals():
+        yv, yt = row.y0 + ty, track_y(row, net)
+        square('v1', x, yv, 0.095)
+        box('m2', x - 0.1, yv - 0.145, x + 0.1, yt + 0.145)
+        square('v2', x, yt, 0.095)
+    for net, (t, a, b) in row.track.items():
+        yt = track_y(row, net)
+        box('m3', a, yt - 0.1, b, yt + 0.1)
+    for part in row.parts():
+        xl = part[0][0]
+        xr = part[-1][0] + part[-1][1].width
+        box('tgo', xl - 0.62, row.y0 - 0.62, xr + 0.62, row.y0 + row.height + 0.9)
+        if row.well != 'n':
+            box('nwell', xl - 0.62, row.y0 - 0.62, xr + 0.62, row.y0 + row.height + 0.62)
+            run = []
+            for x, it in part + [(0, Item('tap', ''))]:
+                if it.kind == 'tap':
+                    if run:
+                        box('psd', run[0] - 0.18, row.y0 - 0.4, run[1] + 0.18,
+                            row.y0 + row.height + 0.4)
+                    run = []
+                else:
+                    run = [run[0] if run else x, x + it.width]
+
+pad_y = {}
+for i, cap in enumerate(caps):
+    top_net, bottom_net, side, x, where = cap
+    if isinstance(where, tuple):
+        y = rows[first_pixel_row + 2 * where[1]].y0 + where[2]
+    else:
+        y = rows[where].y0
+    top.insert(pya.DCellInstArray(pcell('cmim', w=fmt(side), l=fmt(side)), pya.DTrans(x, y)))
+    yc = snap(y + side / 2)
+    (_, xb), (_, xt) = cap_pads(cap)
+    box('m5', xb - 0.35, yc - 0.35, x - 0.5, yc + 0.35)
+    square('v4', xb, yc, 0.095)
+    square('m5', xt, yc, 0.31)
+    square('tv1', xt, yc, 0.21)
+    square('v4', xt, yc, 0.095)
+    box('tm1', x + side - 1.0, yc - 0.82, xt + 0.63, yc + 0.82)
+    pad_y[(i, bottom_net)] = pad_y[(i, top_net)] = yc
+
+for net, x, lo, hi, joined, pad in spines:
+    ys = [track_y(rows[k], net) for k in joined]
+    for yt in ys:
+        square('v3', x, yt, 0.095)
+    if pad is not None:
+        ys.append(pad_y[pad])
+    y1, y2 = min(ys) - 0.145, max(ys) + 0.145
+    box('m4', x - 0.1, y1, x + 0.1, max(y2, y1 + 0.75))
+
+# ---- PORTS
+for net in PORTS:
+    k = min(net_rows[net])
+    t, a, b = rows[k].track[net]
+    yt = track_y(rows[k], net)
+    top.shapes(pins['m3']).insert(pya.DBox(a, yt - 0.1, min(b, a + 0.6), yt + 0.1))
+    top.shapes(pins['m3']).insert(pya.DText(net, a + 0.3, yt))
+
+os.makedirs('build/gds', exist_ok=True)
+ly.write('build/gds/group.gds')
+b = top.dbbox()
+print(f'group: {b.width():.1f} x {b.height():.1f} um, {len(rows)} rows, {len(spines)} spines')
