@@ -1,6 +1,5 @@
-# Drawn group: the 2x2 pixels and both columns' ext on IHP SG13G2, from the kit's PCells.
-# klayout -zz -r layout/group.py, run from the project root with
-# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout; writes build/gds/group.gds.
+# make gds: klayout -zz -r layout/group.py from the project root, KLAYOUT_PATH set to the kit's
+# klayout folder; writes build/gds/group.gds
 import os
 import re
 import pya
@@ -16,55 +15,58 @@ PIXEL = {
     'xpsp': (0.5, 0.45, 1, 1), 'xpss': (0.5, 0.45, 1, 1),
     'xcs': (6.2, 6.2), 'xcpd': (4.6, 4.6),
 }
+FOUR = range(4)
 EXT = {
-    'xvpk': (1, 0.45, 1, 1), 'xvnk': (1, 0.45, 1, 1),
-    'xdcp': (18.2, 18.2), 'xdcn': (18.2, 18.2),
-    'xtn': (1, 4, 6, 3), 'xtns': (1, 0.45, 1, 1),
-    'xgpu': (4, 4, 3, 3), 'xgpus': (1, 0.45, 1, 1),
-    'xrnlm': (4, 4, 8, 4), 'xrnw': (2, 0.45, 1, 1), 'xrnl': (4, 2, 1, 1),
-    'xrn': (1, 1.5, 1, 1), 'xrns': (0.5, 0.45, 1, 1),
-    'xfsk': (1, 4, 6, 3),
-    'xlsq': (1, 4, 1, 1), 'xlss': (1, 0.45, 1, 1), 'xlsf': (2, 1, 1, 1), 'xlsh': (1, 0.45, 1, 1),
-    'xccs': (1, 0.45, 1, 1),
-    'xwg': (1, 0.45, 1, 1), 'xwgh': (1, 0.45, 1, 1),
-    'xtp': (4, 4, 6, 3), 'xtps': (1, 0.45, 1, 1),
-    'xgnd': (1, 4, 3, 1), 'xgnds': (1, 0.45, 1, 1),
-    'xfsr': (4, 4, 6, 3),
-    'xhsq': (4, 4, 1, 1), 'xhss': (1, 0.45, 1, 1), 'xhsf': (4, 1, 1, 1), 'xhsl': (1, 0.45, 1, 1),
-    'xcfs': (1, 0.45, 1, 1),
-    'xtsn0': (0.5, 0.45, 1, 1), 'xtsn1': (0.5, 0.45, 1, 1),
-    'xtsp0': (0.5, 0.45, 1, 1), 'xtsp1': (0.5, 0.45, 1, 1),
-    # L phase: followers, replica load and line loads, kept together for a resize
-    'xnf0': (1, 2, 1, 1), 'xnf1': (1, 2, 1, 1), 'xnf2': (1, 2, 1, 1), 'xnf3': (1, 2, 1, 1),
+    # L phase: followers, line loads and the replica's input, load and limiter
+    **{f'xnf{i}': (1, 2, 1, 1) for i in FOUR},
+    **{f'xnl{i}': (4, 4, 1, 1) for i in FOUR},
     'xrpl': (4, 4, 1, 1), 'xrp': (1.5, 1, 1, 1), 'xrps': (0.5, 0.45, 1, 1),
     'xrpw': (1, 0.45, 1, 1), 'xrplm': (1, 4, 8, 2),
+    **{f'xnlm{i}': (1, 4, 8, 2) for i in FOUR},
+    **{f'xnwl{i}': (1, 0.45, 1, 1) for i in FOUR},
+    **{f'xnsw{i}': (1, 0.45, 1, 1) for i in FOUR},
+    **{f'xnfs{i}': (1, 0.45, 1, 1) for i in FOUR},
+    **{f'xnfe{i}': (1, 0.45, 1, 1) for i in FOUR},
+    **{f'xcf{i}': (4, 0.5, 1, 1) for i in FOUR},
+    'xtp': (4, 4, 6, 3), 'xtps': (1, 0.45, 1, 1),
+    'xgnd': (1, 4, 3, 1), 'xgnds': (1, 0.45, 1, 1), 'xfsr': (4, 4, 6, 3),
+    'xhsq': (4, 4, 1, 1), 'xhss': (1, 0.45, 1, 1), 'xhsf': (4, 1, 1, 1), 'xhsl': (1, 0.45, 1, 1),
+    'xcfs': (1, 0.45, 1, 1),
+    # W phase and write
+    **{f'xpl{i}': (4, 2, 1, 1) for i in FOUR},
+    **{f'xplm{i}': (4, 4, 8, 4) for i in FOUR},
+    **{f'xpwp{i}': (2, 0.45, 1, 1) for i in FOUR},
+    **{f'xpsw{i}': (2, 0.45, 1, 1) for i in FOUR},
+    **{f'xpf{i}': (4, 1, 1, 1) for i in FOUR},
+    **{f'xpfs{i}': (1, 0.45, 1, 1) for i in FOUR},
+    **{f'xpfe{i}': (1, 0.45, 1, 1) for i in FOUR},
+    'xpfw1': (1, 0.45, 1, 1), 'xpfw3': (1, 0.45, 1, 1),
+    **{f'xcc{i}': (4, 0.5, 1, 1) for i in FOUR},
+    **{f'xwl{i}': ((16, 18.1)[i % 2], 2, 1, 4) for i in FOUR},
+    **{f'xws{i}': (2, 0.45, 1, 1) for i in FOUR},
+    'xtn': (1, 4, 6, 3), 'xtns': (1, 0.45, 1, 1),
+    'xgpu': (4, 4, 3, 3), 'xgpus': (1, 0.45, 1, 1), 'xfsk': (1, 4, 6, 3),
+    'xrn': (1, 1.5, 1, 1), 'xrns': (0.5, 0.45, 1, 1),
+    'xrnl': (4, 2, 1, 1), 'xrnw': (2, 0.45, 1, 1), 'xrnlm': (4, 4, 8, 4),
+    'xlsq': (1, 4, 1, 1), 'xlss': (1, 0.45, 1, 1), 'xlsf': (2, 1, 1, 1), 'xlsh': (1, 0.45, 1, 1),
+    'xccs': (1, 0.45, 1, 1), 'xwg': (1, 0.45, 1, 1), 'xwgh': (1, 0.45, 1, 1),
+    # parks, bias decoupling, test row
+    'xvpk': (1, 0.45, 1, 1), 'xvnk': (1, 0.45, 1, 1),
+    'xdcp': (18.2, 18.2), 'xdcn': (18.2, 18.2),
+    'xtsn0': (0.5, 0.45, 1, 1), 'xtsn1': (0.5, 0.45, 1, 1),
+    'xtsp0': (0.5, 0.45, 1, 1), 'xtsp1': (0.5, 0.45, 1, 1),
+    **{f'xtin{i}{side}': (1, 15, 1, 1) for i in range(10) for side in 'sb'},
+    **{f'xtip{i}{side}': (1.5, 10, 1, 1) for i in range(10) for side in 'sb'},
 }
-for i in range(4):
-    EXT.update({
-        f'xpl{i}': (4, 2, 1, 1), f'xplm{i}': (4, 4, 8, 4),
-        f'xpwp{i}': (2, 0.45, 1, 1), f'xpsw{i}': (2, 0.45, 1, 1),
-        f'xpf{i}': (4, 1, 1, 1), f'xpfs{i}': (1, 0.45, 1, 1), f'xpfe{i}': (1, 0.45, 1, 1),
-        f'xcc{i}': (4, 0.5, 1, 1), f'xws{i}': (2, 0.45, 1, 1),
-        f'xwl{i}': ((16, 18.1)[i % 2], 2, 1, 4),
-        f'xnl{i}': (4, 4, 1, 1), f'xnlm{i}': (1, 4, 8, 2),
-        f'xnwl{i}': (1, 0.45, 1, 1), f'xnsw{i}': (1, 0.45, 1, 1),
-        f'xnfs{i}': (1, 0.45, 1, 1), f'xnfe{i}': (1, 0.45, 1, 1),
-        f'xcf{i}': (4, 0.5, 1, 1),
-    })
-for i in (1, 3):
-    EXT[f'xpfw{i}'] = (1, 0.45, 1, 1)
-for i in range(10):
-    for side in 'sb':
-        EXT[f'xtin{i}{side}'] = (1, 15, 1, 1)
-        EXT[f'xtip{i}{side}'] = (1.5, 10, 1, 1)
 
 # ---- FLOORPLAN
 # Rows from the bottom; kind n (substrate), p (n-well at vdd) or g (n-well at gcp).
 # 'D:w:l' is a dummy with every terminal on the row's rail; taps are added every 12 um.
+# The test row's step (s) and base (b) units share one centroid in each column.
 TEST_N = ['xtin0s xtin0b xtin1b xtin1s', 'xtin2b xtin2s xtin3s xtin3b', 'xtin4s xtin4b xtin5b xtin5s',
           'xtin6b xtin6s xtin7s xtin7b', 'xtin8s xtin8b xtin9b xtin9s']
 TEST_P = ['xtip0s xtip0b xtip1s xtip1b xtip2s', 'xtip2b xtip3s xtip3b xtip4s xtip4b',
-          'xtip5s xtip5b xtip6s xtip6b xtip7s', 'xtip7b xtip8s xtip8b xtip9s xtip9b']
+          'xtip5b xtip5s xtip6b xtip6s xtip7b', 'xtip7s xtip8b xtip8s xtip9b xtip9s']
 EXT_ROWS = (
     [('n', r) for r in TEST_N] + [('p', r) for r in TEST_P] + [
         ('n', 'D:1:4 xnlm0 xnlm1 xrplm xnlm2 xnlm3 D:1:4'),
@@ -136,7 +138,7 @@ def check_sizes(cell, table, devices):
             want = size[:3]
             got = (um(params['w']), um(params['l']), int(params.get('m', 1)))
         if tuple(float(v) for v in want) != tuple(float(v) for v in got):
-            raise SystemExit(f'size of {cell}.{name} is {got} in cells/{cell}.sp, {want} here')
+            raise RuntimeError(f'size of {cell}.{name} is {got} in cells/{cell}.sp, {want} here')
 
 
 # ---- NETLIST
@@ -177,7 +179,7 @@ def pcell(kind, **params):
         cell = ly.create_cell(kind, LIB, {k: str(v) for k, v in params.items()})
         pcells[key] = cell.cell_index() if cell else None
         if cell is None:
-            raise SystemExit(f'no PCell {kind} {params}')
+            raise RuntimeError(f'no PCell {kind} {params}')
     return pcells[key]
 
 
@@ -278,7 +280,7 @@ class Row:
         if item.kind != 'tap' and (not self.items or self.x - self.last_tap > TAP_EVERY):
             self.add_tap()
         if item.kind == 'mos' and item.nets[3] != self.bulk:
-            raise SystemExit(f'bulk {item.nets[3]} in a row of {self.bulk}')
+            raise RuntimeError(f'bulk {item.nets[3]} in a row of {self.bulk}')
         self.items.append((self.x, item))
         self.x += item.width + GAP
         if item.kind == 'tap':

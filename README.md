@@ -22,8 +22,8 @@ event threshold without light, so that a tester can set the static 4-bit thresho
 
 ## Results
 
-Schematic-level figures (no block is drawn yet), from one clean-clone run of `.ci/run` on this
-tree (`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample),
+Schematic-level figures (the group is drawn, DRC and LVS clean, but no bench runs on its
+extraction yet), from one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample),
 except the whole-pair rows marked by hand. Every limit is the specification's, locked in
 `signoff/bectra.limits.toml`, or the project's own (block budgets, design review). Rows not met
 stand in `signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN, not a
@@ -79,10 +79,11 @@ Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT` and
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make BENCH` runs one
 bench at typical (`make trim CORNER=ss_hot` at another corner); `make whole_c`, `make seq` and
 `make offset` run the benches too long for CI; `make crossings` and `make clamp_spread` run the block benches
-at the crossings of the ranges and the clamp over 12 seeds (doc/crossings.md).
+at the crossings of the ranges and the clamp over 12 seeds (doc/crossings.md). `make gds` draws
+the group into build/gds/group.gds (part of `make`), and `make layout-png` renders doc/group.png.
 
 Tools the project needs: ngspice 45 with XSPICE d_cosim and its Icarus bridge (ivlng), Icarus
-Verilog, Python 3 with pytest, GNU make, the IHP SG13G2 kit, and `signoff`, the project's
+Verilog, KLayout with the kit's PCells, Python 3 with pytest, GNU make, the IHP SG13G2 kit, and `signoff`, the project's
 sign-off tool. `signoff run` judges every row of the specification at every corner; its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, which CI prints.
@@ -95,6 +96,7 @@ failed is on the pending list, which CI prints.
 | `rtl/readout.sv` | readout controller and test sequencer (SystemVerilog), run in ngspice through d_cosim |
 | `benches/` | ngspice decks, one a bench; `benches/lib/` bench models (photodiode, neighbours, 124 load rows, the whole-pair bench); `benches/scenes.py` generates the scene files in `benches/gen/` and `tests/cases/`; `benches/long.toml` holds the benches too long for CI |
 | `benches/post/` | measurement code (scene scoring, sequencer check), tested in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits (also the drawn group's, not used yet) and the pending list |
+| `layout/` | `group.py` draws the group from the kit's PCells (`make gds`); `picture.py` renders doc/group.png |
+| `signoff/` | the sign-off configurations (`bectra.toml`, and `group.toml` for the drawn group), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, the readout's Icarus bench, the planted fault |
 | `doc/` | interfaces, datasheet, failures, design review |

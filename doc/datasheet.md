@@ -1,7 +1,8 @@
 # Bectra column pair: datasheet (first cut, schematic level)
 
 Every figure here is from a schematic-level simulation (kit devices with junction areas, wire
-loads estimated; no block is drawn yet), at the corner named, by the bench named. Corners:
+loads estimated), at the corner named, by the bench named. The group of 2x2 pixels and both
+columns' extractors is drawn (section Drawn group), but no bench runs on its extraction yet. Corners:
 tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs), ss_cold (3.0 V, 0 C, wcs), ff_cold (3.6 V, 0 C, bcs).
 Limits are the specification's; the project's own rows come from the architecture's block budgets
 and the design review.
@@ -49,6 +50,52 @@ where marked.
 | whole pair, I mode (tt) | vmin at the signal read against the lowest input, 1.3 / 1.0 V exposure | +335 / +102 mV (F16 misses) | whole3 I segment, signoff sim at tt, scene nodes at 74 fF |
 | whole pair, C mode (tt) | edge between rows 1 and 2 (pairing B), 100 mV intended | 102.0 / 101.6 mV at the pixels, fires in both columns | whole3 C segment, signoff sim at tt, scene nodes at 74 fF |
 
+## Drawn group
+
+`group` (cells/group.sp) is the 2x2 pixel group of rows 0 and 1 with both columns' `ext`, drawn
+by `layout/group.py` from the kit's PCells (nmosHV, pmosHV, cmim, ptap1, ntap1) and built by
+`make gds` into build/gds/group.gds. The photodiode is not drawn: it stays the bench model on
+the pd ports, as in every other bench, so the schematic holds no diode either.
+
+![layout of the group](group.png)
+
+Devices sit in rows, NMOS rows on the substrate and PMOS rows each in one n-well (the selector
+followers xpf0 to xpf3 of each column in an n-well of their own at gcp), with taps at most 12 um
+apart. Each row has a channel above it: a Metal2 stub rises from every terminal to one Metal3
+track of its net, and nets that span rows meet on vertical Metal4 spines. The branch lines, vn
+and vp run vertically on Metal4. The capacitors sit on Metal5 and TopMetal1 over the rows.
+Column 1's ext is column 0's floorplan shifted to the right; the pixels sit above column 0's.
+
+| item | value |
+|---|---|
+| size | 152.5 x 210.3 um (32,062 um^2, signoff's group.area_um2) |
+| pixel pitch | 20.0 x 14.6 um (budget 20 x 24 um) |
+| devices | 348 MOS and 12 cmim as in the schematic, 32 dummies, 336 devices after netgen merges parallel ones |
+| wiring | 4.5 pF in all (group.wiring_fF); pd00 12.6 fF, pd01 20.6 fF, S 11 to 12 fF; branch lines 65 to 112 fF; vn and vp 140 to 206 fF |
+| ports | the 50 ports of cells/group.sp, each labelled on its Metal3 track in the top cell |
+
+Wiring figures are each net's total extracted capacitance (to ground and to other nets) from
+`signoff extract signoff/group.toml group`; they are not yet in any bench.
+
+Matching, as drawn:
+- The four pixels are one tile repeated at the pitch, with the PD and S inputs side by side
+  in both the NMOS and the PMOS row, and a dummy at each end of every pixel row.
+- Each column's line loads and its replica load sit side by side between dummies (xnl0 to xnl3
+  with xrpl, xpl0 to xpl3 with xrnl), and so do the limiters (xnlm with xrplm, xplm with xrnlm).
+- The test row's step and base units are interleaved so that both have the same centroid in
+  each column (NMOS in five rows of four, PMOS in four rows of five).
+
+Not yet drawn for matching: shields beside the branch lines, dummies at the ends of the test-row
+arrays, and equal wiring on b and bb (c1b0 carries 112 fF of wire against 74 fF on c1bb0).
+
+| check | command | result |
+|---|---|---|
+| DRC, kit deck | `python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/group.gds --topcell=group --mp=2 --no_density` | no violation |
+| DRC | `signoff run signoff/group.toml --only drc` | PASS |
+| LVS (Magic, netgen) | `signoff run signoff/group.toml --only lvs` | PASS, circuits match uniquely (336 devices, 212 nets) |
+| extraction | `signoff run signoff/group.toml --only pex` | PASS, 4495 fF of wiring |
+| group_flat_offset | no bench yet | pending (signoff/pending) |
+
 ## CPU time (one thread, this machine)
 
 Measured on this machine (8 cores), one ngspice thread a run, schematic netlists, often with
@@ -78,6 +125,7 @@ other runs sharing the machine.
    their difference moves by about 20 mV for over 200 ns; the benches read the VGA output at the
    end of W_ref.
 6. Pixel-pair offsets (NMOS pair against PMOS pair) are pixel offsets that the column trim cannot
-   see (architecture, known limit 1); the drawn group's flat-field offset is later work.
+   see (architecture, known limit 1); the group is drawn, but its flat-field offset bench over
+   the extraction is later work.
 7. The PD/S kick balance holds for the bench photodiode's 28 fF; about 0.19 mV of T-mode error
    per fF of photodiode capacitance (design review Q3, by hand).

@@ -177,6 +177,18 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   settling 0.80 us against 0.88). It still misses F16's 10 mV at 0.3 V, and it is not taken
   until the tie, kick, clamp and write benches have run with it at every corner.
 
+## Layout
+
+- **LU.a in column 1's n-wells** (kit DRC, first draw of the group). Column 1's part of a PMOS
+  row started without a tap, because the tap spacing was counted on from column 0's part, and
+  its own n-well then had no tie within 20 um of its first device. Every well part now starts
+  with its own tap.
+- **M4.d at two capacitor pads.** Where a capacitor's pad lay next to its Metal3 track, the
+  Metal4 stub between them was under the minimum area. Stubs are at least 0.75 um long.
+- **A size that differed from the cells left no GDS and no error.** The script stopped with
+  SystemExit, which KLayout's -r takes as a clean exit (status 0). It raises RuntimeError now,
+  which fails make.
+
 ## Logic and benches
 
 - **d_cosim ran the readout at twice the clock.** An adc_bridge with separate low and high
