@@ -92,6 +92,7 @@ PIXEL_PITCH = 20.0
 EXT_CAPS = [('xdcn', 2.0, 10), ('xdcp', 26.0, 10)]
 PIXEL_CAPS = [('xcs', 1.6, 0.6), ('xcpd', 11.6, 0.6)]
 
+SHIELDED = re.compile(r'c\d(b|bb)\d$')   # branch lines: vss on Metal4 both sides of their spines
 GAP = 0.5          # between active areas in a row
 TAP_EVERY = 12.0
 PITCH = 0.42       # metal 2-4 track pitch
@@ -407,12 +408,17 @@ for net in wide:
     xs = sorted(x for k in ks for x in net_rows[net][k])
     want = snap(round(xs[len(xs) // 2] / PITCH) * PITCH)
     lo, hi = ks[0], ks[-1]
+    sides = (-PITCH, 0, PITCH) if SHIELDED.match(net) else (0,)
     for step in range(2000):
         x = snap(want + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
-        if x > 0 and free(x, lo, hi):
+        if x > PITCH and all(free(x + d, lo, hi) for d in sides):
             break
-    occupied.append((x, lo, hi))
+    occupied.extend((x + d, lo, hi) for d in sides)
     spines.append([net, x, lo, hi, ks, None])
+    ties = [k for k in range(lo, hi + 1) if k in net_rows['vss']]
+    for d in sides:
+        if d:
+            spines.append(['vss', snap(x + d), lo, hi, ties, ('cover', len(spines) - 1)])
 
 # ---- CHANNELS
 for k, row in enumerate(rows):
@@ -495,14 +501,19 @@ for i, cap in enumerate(caps):
     box('tm1', x + side - 1.0, yc - 0.82, xt + 0.63, yc + 0.82)
     pad_y[(i, bottom_net)] = pad_y[(i, top_net)] = yc
 
+extent = []
 for net, x, lo, hi, joined, pad in spines:
     ys = [track_y(rows[k], net) for k in joined]
     for yt in ys:
         square('v3', x, yt, 0.095)
-    if pad is not None:
+    if pad and pad[0] == 'cover':
+        ys.extend(extent[pad[1]])
+    elif pad:
         ys.append(pad_y[pad])
     y1, y2 = min(ys) - 0.145, max(ys) + 0.145
-    box('m4', x - 0.1, y1, x + 0.1, max(y2, y1 + 0.75))
+    y2 = max(y2, y1 + 0.75)
+    extent.append((y1 + 0.145, y2 - 0.145))
+    box('m4', x - 0.1, y1, x + 0.1, y2)
 
 # ---- PORTS
 for net in PORTS:

@@ -63,15 +63,15 @@ Devices sit in rows, NMOS rows on the substrate and PMOS rows each in one n-well
 followers xpf0 to xpf3 of each column in an n-well of their own at gcp), with taps at most 12 um
 apart. Each row has a channel above it: a Metal2 stub rises from every terminal to one Metal3
 track of its net, and nets that span rows meet on vertical Metal4 spines. The branch lines, vn
-and vp run vertically on Metal4. The capacitors sit on Metal5 and TopMetal1 over the rows.
+and vp run vertically on Metal4, each branch line between two vss lines on the same metal. The capacitors sit on Metal5 and TopMetal1 over the rows.
 Column 1's ext is column 0's floorplan shifted to the right; the pixels sit above column 0's.
 
 | item | value |
 |---|---|
-| size | 152.5 x 210.3 um (32,062 um^2, signoff's group.area_um2) |
+| size | 152.5 x 210.7 um (32,126 um^2, signoff's group.area_um2) |
 | pixel pitch | 20.0 x 14.6 um (budget 20 x 24 um) |
 | devices | 348 MOS and 12 cmim as in the schematic, 32 dummies, 336 devices after netgen merges parallel ones |
-| wiring | 4.5 pF in all (group.wiring_fF); pd00 12.6 fF, pd01 20.6 fF, S 11 to 12 fF; branch lines 65 to 112 fF; vn and vp 140 to 206 fF |
+| wiring | 5.05 pF in all (group.wiring_fF); pd00 12.7 fF, pd01 21.9 fF, S 12 fF; branch lines 109 to 150 fF (61 to 84 fF of it to vss); vn and vp 143 to 206 fF |
 | ports | the 50 ports of cells/group.sp, each labelled on its Metal3 track in the top cell |
 
 Wiring figures are each net's total extracted capacitance (to ground and to other nets) from
@@ -85,15 +85,17 @@ Matching, as drawn:
 - The test row's step and base units are interleaved so that both have the same centroid in
   each column (NMOS in five rows of four, PMOS in four rows of five).
 
-Not yet drawn for matching: shields beside the branch lines, dummies at the ends of the test-row
-arrays, and equal wiring on b and bb (c1b0 carries 112 fF of wire against 74 fF on c1bb0).
+Not yet drawn for matching: shields along the branch lines' Metal3 tracks (the vertical Metal4
+runs are shielded), dummies at the ends of the test-row arrays, and equal wiring on b and bb
+(c1b0 carries 150 fF of wire against 126 fF on c1bb0, with 14 fF to each of c1vn and c1vp).
+pd01, which is also column 0's pdr, couples 7.3 fF to mod against under 0.5 fF on pd00.
 
 | check | command | result |
 |---|---|---|
 | DRC, kit deck | `python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/group.gds --topcell=group --mp=2 --no_density` | no violation |
 | DRC | `signoff run signoff/group.toml --only drc` | PASS |
 | LVS (Magic, netgen) | `signoff run signoff/group.toml --only lvs` | PASS, circuits match uniquely (336 devices, 212 nets) |
-| extraction | `signoff run signoff/group.toml --only pex` | PASS, 4495 fF of wiring |
+| extraction | `signoff run signoff/group.toml --only pex` | PASS, 5052 fF of wiring |
 | group_flat_offset | no bench yet | pending (signoff/pending) |
 
 ## CPU time (one thread, this machine)
