@@ -102,7 +102,7 @@ L = {name: (layer, 0) for name, layer in [
     ('activ', 1), ('poly', 5), ('cont', 6), ('m1', 8), ('v1', 19), ('m2', 10), ('v2', 29),
     ('m3', 30), ('v3', 49), ('m4', 50), ('v4', 66), ('m5', 67), ('tv1', 125), ('tm1', 126),
     ('nwell', 31), ('psd', 14), ('tgo', 44)]}
-PIN = {'m3': (30, 2), 'm4': (50, 2)}
+PIN = {'m3': (30, 2)}
 
 
 def read_subckts(path, found):
@@ -242,6 +242,8 @@ class Item:
         cell = pcell('nmosHV' if 'nmos' in self.model else 'pmosHV',
                      w=fmt(self.w), l=fmt(self.l), ng=self.ng)
         top.insert(pya.DCellInstArray(cell, t))
+        # pads of 0.31 um for Metal1's minimum area on 0.3 um fingers; the PCells draw no gate
+        # contact, so the first finger is extended and contacted above the active area
         fw = self.fw
         for x in self.strips:
             square('m1', x0 + x, y0 + fw - 0.155, 0.155)
