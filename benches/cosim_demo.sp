@@ -69,7 +69,7 @@ rg0 gap0 vss 1k
 xr clk rst_n mode1 mode0 run event1 event0 sc4 sc3 sc2 sc1 sc0 gap7 gap6 gap5 gap4 gap3 gap2 gap1
 + gap0
 + rst3 rst2 rst1 rst0 rst_ab sp3 sp2 sp1 sp0 seln3 seln2 seln1 seln0 selp3 selp2 selp1 selp0
-+ mod phw phl wr tseln tselp ca cb cx az thp clk_cmp code4 code3 code2 code1 code0 half tsrc_en
++ mod phw phl wr tseln tselp ca cb az thp clk_cmp code4 code3 code2 code1 code0 half tsrc_en
 + ev1 ev0 ev_valid ev_masked ev_row1 ev_row0 trip0_4 trip0_3 trip0_2 trip0_1 trip0_0 trip1_4
 + trip1_3 trip1_2 trip1_1 trip1_0 notrip1 notrip0 trip0h_4 trip0h_3 trip0h_2 trip0h_1 trip0h_0
 + trip1h_4 trip1h_3 trip1h_2 trip1h_1 trip1h_0 notriph1 notriph0 done fstart

@@ -157,16 +157,13 @@ Rref vrefs vref %s
 Cref vref 0 5p
 """
 
-TAIL = """* cx static off (C mode)
-Rcx cx 0 2k
-Rcxb cxb vdd 2k
-* ext's output node capacitance estimate (replica drain + wire)
+TAIL = """* ext's output node capacitance estimate (replica drain + wire)
 Cvx vmax 0 100f
 Cvn vmin 0 100f
 Rlo0 vlo 0 2k
 Rhi0 vhi vdd 2k
 %s
-xdut vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b vthr vtlo vtrima vmid vbn vbp vdd 0 vga
+xdut vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b vthr vtlo vtrima vmid vbn vbp vdd 0 vga
 xcmp outp outn clk clkb q qb vdd 0 comp
 * ls_dn stand-in: hv inverter on vddl
 XMli y q vddl vddl sg13_hv_pmos w=1u l=0.4u

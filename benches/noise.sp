@@ -34,8 +34,8 @@ Vmn vmn 0 1.45
 Rmn vmn vmin 50k noisy=0
 Cvx vmax 0 100f
 Cvn vmin 0 100f
-* 1. transfer configuration, gain 4: az lo, ca hi, cb lo, cx lo, thp hi, g0 lo, g1 hi
-xt vmax vmin tp tn lo hi hi lo lo hi lo hi hi lo lo hi hi lo vthr vtlo vtrima vmid vbn vbp vdd 0 vga
+* 1. transfer configuration, gain 4: az lo, ca hi, cb lo, thp hi, g0 lo, g1 hi
+xt vmax vmin tp tn lo hi hi lo lo hi hi lo lo hi hi lo vthr vtlo vtrima vmid vbn vbp vdd 0 vga
 Bst st 0 v = v(vbn) + 5*(0.5*(v(tp)+v(tn)) - v(xt.cmref))
 Lst st xt.xota.vcm 1Meg
 Ltfa tp xt.xa 1Meg
@@ -44,7 +44,7 @@ Rtf1 xt.bb 0 1G noisy=0
 Rtf2 xt.bbd 0 1G noisy=0
 xct tp tn lo hi ctq ctqb vdd 0 comp
 * 2. auto-zero configuration (end of L_sig): az hi, ca lo, cb hi, thp lo, gain 4
-xa vmax vmin ap an hi lo lo hi hi lo lo hi lo hi lo hi hi lo vthr vtlo vtrima vmid vbn vbp vdd 0 vga
+xa vmax vmin ap an hi lo lo hi hi lo lo hi lo hi hi lo vthr vtlo vtrima vmid vbn vbp vdd 0 vga
 Bsa sa 0 v = v(vbn) + 5*(0.5*(v(ap)+v(an)) - v(xa.cmref))
 Lsa sa xa.xota.vcm 1Meg
 Raf1 xa.ba 0 1G noisy=0

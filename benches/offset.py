@@ -77,7 +77,7 @@ VO_AT = -5e-9           # vo is read this long before the strobe rises (end of t
 GAIN_RANGE = (2.0, 8.0)  # the column's gain from contrast to vo (4 nominal): outside, no threshold
 
 # controls at vdd levels, each with its complement X_b
-VDD_CTRL = ["phw", "phl", "wr", "tseln", "tselp", "az", "ca", "cb", "cx", "thp", "clk",
+VDD_CTRL = ["phw", "phl", "wr", "tseln", "tselp", "az", "ca", "cb", "thp", "clk",
             "g0", "g1", "pe0", "pe1", "seln0", "seln1", "seln2", "seln3",
             "selp0", "selp1", "selp2", "selp3",
             "c0", "c1", "c2", "c3", "c4", "half", "en",
@@ -112,7 +112,7 @@ def slot_ticks(kind, code, trim):
         r1, lref, wref, strobe = t == l_sig, reset <= t < l_ref, l_ref <= t < w_ref, t == w_ref
         test = kind == "test"
         w, l = wsig or wref, lsig or lref
-        s = {"phw": w, "phl": l, "wr": 0, "ca": w, "cb": l, "cx": 0,
+        s = {"phw": w, "phl": l, "wr": 0, "ca": w, "cb": l,
              "az": wsig or lsig or r1, "thp": wref or strobe, "clk": strobe,
              "pe0": 1, "pe1": not test, "tseln": test and w, "tselp": test and l,
              "seln0": (not test) and w, "seln1": (not test) and w, "seln2": 0, "seln3": 0,

@@ -2,7 +2,7 @@
 + pd00 pd01 pd10 pd11 pd20 pd21 pd30 pd31 pdr0 pdr1 pdr2 pdr3
 + c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp rowrst0 rowrst1 rowrst2 rowrst3 modh
 + rst0 rst1 rst2 rst3 rst_ab sp0 sp1 sp2 sp3 seln0 seln1 seln2 seln3 selp0 selp1 selp2 selp3 mod
-+ phw phl wr tseln tselp ca cb cx az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
++ phw phl wr tseln tselp ca cb az thp clk_cmp code0 code1 code2 code3 code4 half tsrc_en
 + pe0 pe1 g0 g1 thr0 thr1 thr2 thr3 ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 tena tenb event0 event1
 
 * ---- BIAS
@@ -39,7 +39,6 @@ Xlstseln tseln tselnh tselnhb vddl vdd vss ls_up
 Xlstselp tselp tselph tselphb vddl vdd vss ls_up
 Xlsca ca cah cahb vddl vdd vss ls_up
 Xlscb cb cbh cbhb vddl vdd vss ls_up
-Xlscx cx cxh cxhb vddl vdd vss ls_up
 Xlsaz az azh azhb vddl vdd vss ls_up
 Xlsthp thp thph thphb vddl vdd vss ls_up
 Xlspe0 pe0 pe0h pe0hb vddl vdd vss ls_up
@@ -96,12 +95,12 @@ Xthref vref thr0h thr0hb thr1h thr1hb thr2h thr2hb thr3h thr3hb ta0h ta0hb ta1h 
 * ---- EVENT COLUMNS
 Xcol0 c0b0 c0bb0 c0b1 c0bb1 c0vn c0vp
 + phwh phwhb phlh phlhb wrh wrhb tselnh tselphb tstep tbase
-+ azh azhb cah cahb cbh cbhb cxh cxhb thph thphb clkh clkhb g0h g0hb g1h g1hb
++ azh azhb cah cahb cbh cbhb thph thphb clkh clkhb g0h g0hb g1h g1hb
 + vthr vtlo vtrima vmid vbn vbp pe0h pe0hb pe1h pe1hb q0 qb0 vdd vss column
 Xlsdn0 q0 event0 vddl vdd vss ls_dn
 Xcol1 c1b0 c1bb0 c1b1 c1bb1 c1vn c1vp
 + phwh phwhb phlh phlhb wrh wrhb tselnh tselphb tstep tbase
-+ azh azhb cah cahb cbh cbhb cxh cxhb thph thphb clkh clkhb g0h g0hb g1h g1hb
++ azh azhb cah cahb cbh cbhb thph thphb clkh clkhb g0h g0hb g1h g1hb
 + vthr vtlo vtrimb vmid vbn vbp pe0h pe0hb pe1h pe1hb q1 qb1 vdd vss column
 Xlsdn1 q1 event1 vddl vdd vss ls_dn
 .ends bectra

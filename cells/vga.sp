@@ -2,7 +2,7 @@
 * and trim charge. Bectra event generator. sg13_hv devices, 3.0-3.6 V, 0-85 C.
 *
 * Ports (doc/interfaces.md):
-*   vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b
+*   vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b
 *   vthr vtlo vtrim vmid vbn vbp vdd vss
 *
 * Unit cap: one drawn cap_cmim w = l = 4.03 um: 1.5 fF/um^2 * 16.24 um^2 + 0.04 fF/um * 16.12 um
@@ -16,15 +16,13 @@
 *   units as twins switched alike between equal levels (vtlo, vmid), for symmetry.
 *
 * Summing node A (xa = ota inn) takes side A (vmax through ca); summing node B (xb = ota inp)
-* takes side B (vmin through cb, or vmax through cx in I mode). Cf_A runs xa -> outp, Cf_B
+* takes side B (vmin through cb). Cf_A runs xa -> outp, Cf_B
 * xb -> outn. With az (OTA offset stored on the caps, Cf reset) over the first samples:
 *   outp - outn = (Cs/Cf) * [(vmax_sig - vmin_sig) - (vmax_ref - vmin_ref)]
 *                 - (Cth/Cf) * (vthr - vtlo) - (Ctr/Cf) * (vtrim - vmid)
 * so a contrast above the threshold gives outp - outn > 0.
-* I mode: side B samples vmin_sig (cb, L_sig) and then vmax_ref (cx, W_ref):
-*   outp - outn = (Cs/Cf) * (vmax_ref - vmin_sig) - threshold - trim  (intensity, same sign).
-*   (doc/interfaces.md put cx on side A; that gives -alpha*intensity - threshold, which can
-*   never fire, so cx connects vmax to side B here.)
+* I mode: side B alone, vmin_sig (L_sig) and vmin_ref (L_ref); side A idle:
+*   outp - outn = (Cs/Cf) * (vmin_ref - vmin_sig) - threshold - trim  (intensity, same sign).
 * Phase order the VGA needs (doc/interfaces.md, with two additions):
 *  - ca/cb open at the end of their signal sample while az is still high (az falls >= 10 ns
 *    after cb at the end of L_sig), and again at the end of their reference phase: the two
@@ -37,7 +35,7 @@
 * Summing-node parasitic: OTA input ~15 fF, az switch ~1 fF, wire 10 fF (estimated, below):
 * ~30 fF, inside the 50 fF budget.
 
-.subckt vga vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b
+.subckt vga vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b
 + vthr vtlo vtrim vmid vbn vbp vdd vss
 xota xb xa outp outn cmref vbn vbp vdd vss az azb ota
 
@@ -97,20 +95,14 @@ XMcdn bad ca cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMcdp bad cab cmref vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdadp bad ca bad vdd sg13_hv_pmos w=0.3u l=0.55u
 xsad xb bad g0 g0b g1 g1b vdd vss vga_cs
-* side B: vmin through cb (or vmax through cx, I mode) onto xb; twin on xa from cmref
+* side B: vmin through cb onto xb; twin on xa from cmref
 XMcbn bb cb vmin vss sg13_hv_nmos w=0.3u l=0.45u
 XMcbp bb cbb vmin vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdbp bb cb bb vdd sg13_hv_pmos w=0.3u l=0.55u
-XMcxn bb cx vmax vss sg13_hv_nmos w=0.3u l=0.45u
-XMcxp bb cxb vmax vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdxp bb cx bb vdd sg13_hv_pmos w=0.3u l=0.55u
 xsb xb bb g0 g0b g1 g1b vdd vss vga_cs
 XMbdn bbd cb cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMbdp bbd cbb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdbdp bbd cb bbd vdd sg13_hv_pmos w=0.3u l=0.55u
-XMxdn bbd cx cmref vss sg13_hv_nmos w=0.3u l=0.45u
-XMxdp bbd cxb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdxdp bbd cx bbd vdd sg13_hv_pmos w=0.3u l=0.55u
 xsbd xa bbd g0 g0b g1 g1b vdd vss vga_cs
 
 * ---- threshold and trim (summing node A) ---------------------------------------------------

@@ -268,7 +268,7 @@ outside CI for its CPU time.
      - I mode: a dark row after a bright one needs vp to rise 1.25 V in L_sig.
      - blocks a row (main_tt)
      - vp sits at vdd before every L phase, so no preset is needed (tie dark_mv -0.07 to -0.36 mV)
-     - ``whole3`` I segment (bright then dark rows): tie met at four corners; whole3 I segment at tt: a dark row after a bright one reads 236 mV for 100 mV (the I-mode read kick, open)
+     - ``whole3`` I segment (bright then dark rows): tie met at four corners; whole3 I segment at tt: the dark rows after bright ones read 103.8 and 51.1 mV for 100 and 50 mV once both I-mode reads are L phases (W1)
    * - V2
      - Ungated test-row selects pull the floating vn in L_sig.
      - blocks rows
@@ -342,3 +342,44 @@ outside CI for its CPU time.
      - Listed misses: whole3_i 45.2 us (40), whole_c_t 110.9 us (100), whole_c_c 53.4 us (50);
        printed by ``make scenes`` and by each whole-pair bench, in signoff/pending.
      - ``tests/test_scenes.py``
+   * - W1
+     - I mode (whole3 I segment, tt): a dark row after a bright one reads 245 and 192 mV of
+       intensity for 100 and 50 mV of exposure at the pixel nodes. The L_sig read pulls PD down
+       by about 10% of vp's fall from vdd and the W_ref read pulls it up as vn rises, so the two
+       kicks add.
+     - blocks a row (main_tt)
+     - Both I-mode reads are L phases: L_ref after the write, intensity vmin_ref - vmin_sig, side B
+       of the VGA alone; the cx switch and its control are removed. The kicks now differ by about
+       10% of the intensity (a gain error, linear in PD). The plan's I-mode order changes; the
+       change was reviewed by a reviewer who saw only the specification and the plan.
+     - ``whole3`` I segment: at tt 103.8 and 51.1 mV at the nodes, events right (by hand, schematic)
+   * - W2
+     - Review of W1: the I-mode reference is now read through the PMOS inputs at the reset level,
+       near the top of their window at ss, 3.0 V, 0 C.
+     - blocks a row if it clips
+     - None needed so far: the C and T reference reads (L_ref) already read the reset level
+       through the PMOS inputs at every corner.
+     - ``tie`` (L ties at every corner in CI) and ``whole_c`` (C L_ref at every corner, by hand);
+       an I segment at the other corners is not run
+   * - W3
+     - Review of W1: the threshold and trim charge must still be applied in I mode, which no longer
+       has a W phase.
+     - blocks I-mode events if miswired
+     - thp is high through L_ref and the strobe in I mode (readout).
+     - readout Icarus bench (thp in L_ref of I slots): met; ``whole3`` I segment at tt: events
+       right at 50 mV to 1.3 V of exposure against 160 mV. Exposures within a few mV of the
+       threshold are not run.
+   * - W4
+     - Review of W1: the remaining kick is an I-mode gain error that moves with corner, mismatch
+       and extraction.
+     - degrades margin
+     - Stated in the datasheet as measured; no row of the specification bounds it.
+     - ``whole3`` I segment at tt: about +5% (103.8 and 51.1 mV at the nodes for 100 and 50 mV of
+       injected exposure); other corners not run
+   * - W5
+     - Review of W1: the I slot of 21 ticks gives 1.86x the frame time at 800 fps, not the 2x of
+       V7.
+     - degrades margin
+     - Unchanged; the 5-tick L_sig and the 8-tick write set it.
+     - by calculation (Q5)
+

@@ -21,7 +21,6 @@ module readout (
     output logic       tselp,
     output logic       ca,
     output logic       cb,
-    output logic       cx,
     output logic       az,
     output logic       thp,
     output logic       clk_cmp,
@@ -56,7 +55,7 @@ module readout (
 
   localparam int SLOT_T = N_SEL + 2 * N_W + 2 * N_L + N_WR + N_STB + N_RPD;
   localparam int SLOT_C = N_SEL + 2 * N_W + 2 * N_L + N_RST + N_STB;
-  localparam int SLOT_I = N_SEL + N_L_I + N_RST + N_WR + N_W + N_STB;
+  localparam int SLOT_I = N_SEL + N_L_I + N_RST + N_WR + N_L + N_STB;
   localparam int N_PRIME_TICKS = 2 * N_AZ_PRIME;
 
   localparam logic [1:0] M_I = 2'b00, M_T = 2'b01, M_C = 2'b10, M_X = 2'b11;
@@ -70,7 +69,7 @@ module readout (
   localparam int TW1 = N_SEL + N_W, TL1 = TW1 + N_L, TWR = TL1 + N_WR,
                  TL2 = TWR + N_L, TW2 = TL2 + N_W, TK = TW2 + N_STB;
   localparam int IL1 = N_SEL + N_L_I, IRS = IL1 + N_RST, IWR = IRS + N_WR,
-                 IW2 = IWR + N_W;
+                 IL2 = IWR + N_L;
   localparam int CW1 = N_SEL + N_W, CL1 = CW1 + N_L, CRS = CL1 + N_RST,
                  CL2 = CRS + N_L, CW2 = CL2 + N_W;
 
@@ -101,7 +100,7 @@ module readout (
         else if (t < IL1) phase_of = P_LSIG;
         else if (t < IRS) phase_of = P_RESET;
         else if (t < IWR) phase_of = P_WRITE;
-        else if (t < IW2) phase_of = P_WREF;
+        else if (t < IL2) phase_of = P_LREF;
         else phase_of = P_STROBE;
       end
       default: begin
@@ -335,7 +334,7 @@ module readout (
       gcnt <= '0; fstart <= 1'b0; pe <= 2'b00;
       rst <= '0; rst_ab <= 1'b0; sp <= '0; seln <= '0; selp <= '0; mod <= 1'b0;
       phw <= 1'b0; phl <= 1'b0; wr <= 1'b0; tseln <= 1'b0; tselp <= 1'b0;
-      ca <= 1'b0; cb <= 1'b0; cx <= 1'b0; az <= 1'b0; thp <= 1'b0; clk_cmp <= 1'b0;
+      ca <= 1'b0; cb <= 1'b0; az <= 1'b0; thp <= 1'b0; clk_cmp <= 1'b0;
       code <= '0; half <= 1'b0; tsrc_en <= 1'b0;
     end else begin
       st <= n_st; m <= n_m; tick <= n_tick; row <= n_row; pb <= n_pb; prime <= n_prime;
@@ -357,12 +356,11 @@ module readout (
       phw <= w_on || (nph == P_WRITE);
       phl <= l_on;
       wr <= (nph == P_WRITE);
-      // I mode: side B samples vmin_sig (cb) and vmax_ref (cx)
+      // I mode: side B samples vmin_sig and vmin_ref, side A idle
       ca <= (n_m != M_I) && w_on;
       cb <= l_on;
-      cx <= (nph == P_WREF) && (n_m == M_I);
       az <= az_run || ((n_st == S_PRIME) && !n_tick[0]);
-      thp <= (nph == P_WREF) || (nph == P_STROBE);
+      thp <= (nph == P_WREF) || ((n_m == M_I) && (nph == P_LREF)) || (nph == P_STROBE);
       clk_cmp <= (nph == P_STROBE);
       pe[0] <= act && (nph != P_RSTPD) && (!pix || rows[0] || rows[2]);
       pe[1] <= act && (nph != P_RSTPD) && pix && (rows[1] || rows[3]);

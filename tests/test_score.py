@@ -145,7 +145,7 @@ def test_guard_band_is_a_scene_error():
     assert errors == 1
 
 
-def test_intensity_uses_reference_max_and_signal_min():
+def test_intensity_uses_reference_min_and_signal_min():
     # PD 1.0 V at the signal read, reset to 1.6 V at the reference: intensity 0.6 V, an event
     # at the 160 mV threshold of gain 1
     nodes = {"pd20": (1.0, 1.0, 1.6), "s20": (1.6, 1.6, 1.6)}
@@ -153,6 +153,13 @@ def test_intensity_uses_reference_max_and_signal_min():
     assert errors == 0, rep
     # a swapped sign (min at the reference less max at the signal) would give -0.6 V: no event
     errors, _ = score.score(table([(2, nodes, 0, 0, 0, 0.44, -0.16)]), PARAMS_I, [("I", (2,), 0, 1, 0)])
+    assert errors == 1
+    # both reference reads are L phases: the lower input at the reference counts. PD 1.45 V at
+    # the reference, S 1.6 V: 150 mV, no event (the higher input would give 300 mV, an event)
+    nodes = {"pd20": (1.3, 1.3, 1.45), "s20": (1.6, 1.6, 1.6)}
+    errors, rep = score.score(table([(2, nodes, 0, 0, 0, 0, 0)]), PARAMS_I, [("I", (2,), 0, 0, 0)])
+    assert errors == 0, rep
+    errors, _ = score.score(table([(2, nodes, 0, 1, 0, 0, 0)]), PARAMS_I, [("I", (2,), 0, 0, 0)])
     assert errors == 1
     # intensity 100 mV, under the I threshold but over the T/C one: at 40 mV it would fire
     nodes = {"pd20": (1.5, 1.5, 1.6)}

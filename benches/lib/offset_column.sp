@@ -70,6 +70,6 @@ Xrows b0 bb0 b1 bb1 vn vp vdd vss rows124
 
 * ---- the column and its comparator's level shifter ---------------------------------------
 Xcol b0 bb0 b1 bb1 vn vp phw phw_b phl phl_b wr wr_b tseln tselp_b tstep tbase
-+ az az_b ca ca_b cb cb_b cx cx_b thp thp_b clk clk_b g0 g0_b g1 g1_b
++ az az_b ca ca_b cb cb_b thp thp_b clk clk_b g0 g0_b g1 g1_b
 + vthr vtlo vtrima vmid vbn vbp pe0 pe0_b pe1 pe1_b q qb vdd vss column
 Xlsdn q event vddl vdd vss ls_dn

@@ -14,7 +14,7 @@
 + clk rst_n mode1 mode0 run event1 event0 sc4 sc3 sc2 sc1 sc0 gap7 gap6 gap5 gap4 gap3 gap2 gap1
 + gap0
 + rst3 rst2 rst1 rst0 rst_ab sp3 sp2 sp1 sp0 seln3 seln2 seln1 seln0 selp3 selp2 selp1 selp0
-+ mod phw phl wr tseln tselp ca cb cx az thp clk_cmp code4 code3 code2 code1 code0 half tsrc_en
++ mod phw phl wr tseln tselp ca cb az thp clk_cmp code4 code3 code2 code1 code0 half tsrc_en
 + ev1 ev0 ev_valid ev_masked ev_row1 ev_row0 trip0_4 trip0_3 trip0_2 trip0_1 trip0_0 trip1_4
 + trip1_3 trip1_2 trip1_1 trip1_0 notrip1 notrip0 trip0h_4 trip0h_3 trip0h_2 trip0h_1 trip0h_0
 + trip1h_4 trip1h_3 trip1h_2 trip1h_1 trip1h_0 notriph1 notriph0 done fstart pe1 pe0
@@ -32,7 +32,7 @@ aadc [clk rst_n mode1 mode0 run event1 event0 sc4 sc3 sc2 sc1 sc0 gap7 gap6 gap5
 acosim [d_clk d_rst_n d_mode1 d_mode0 d_run d_event1 d_event0 d_sc4 d_sc3 d_sc2 d_sc1 d_sc0
 + d_gap7 d_gap6 d_gap5 d_gap4 d_gap3 d_gap2 d_gap1 d_gap0]
 + [ d_rst3 d_rst2 d_rst1 d_rst0 d_rst_ab d_sp3 d_sp2 d_sp1 d_sp0 d_seln3 d_seln2 d_seln1
-+ d_seln0 d_selp3 d_selp2 d_selp1 d_selp0 d_mod d_phw d_phl d_wr d_tseln d_tselp d_ca d_cb d_cx
++ d_seln0 d_selp3 d_selp2 d_selp1 d_selp0 d_mod d_phw d_phl d_wr d_tseln d_tselp d_ca d_cb
 + d_az d_thp d_clk_cmp d_code4 d_code3 d_code2 d_code1 d_code0 d_half d_tsrc_en d_ev1 d_ev0
 + d_ev_valid d_ev_masked d_ev_row1 d_ev_row0 d_trip0_4 d_trip0_3 d_trip0_2 d_trip0_1 d_trip0_0
 + d_trip1_4 d_trip1_3 d_trip1_2 d_trip1_1 d_trip1_0 d_notrip1 d_notrip0 d_trip0h_4 d_trip0h_3
@@ -40,14 +40,14 @@ acosim [d_clk d_rst_n d_mode1 d_mode0 d_run d_event1 d_event0 d_sc4 d_sc3 d_sc2 
 + d_notriph1 d_notriph0 d_done d_fstart d_pe1 d_pe0 ] readout_vvp
 adac
 + [ d_rst3 d_rst2 d_rst1 d_rst0 d_rst_ab d_sp3 d_sp2 d_sp1 d_sp0 d_seln3 d_seln2 d_seln1
-+ d_seln0 d_selp3 d_selp2 d_selp1 d_selp0 d_mod d_phw d_phl d_wr d_tseln d_tselp d_ca d_cb d_cx
++ d_seln0 d_selp3 d_selp2 d_selp1 d_selp0 d_mod d_phw d_phl d_wr d_tseln d_tselp d_ca d_cb
 + d_az d_thp d_clk_cmp d_code4 d_code3 d_code2 d_code1 d_code0 d_half d_tsrc_en d_ev1 d_ev0
 + d_ev_valid d_ev_masked d_ev_row1 d_ev_row0 d_trip0_4 d_trip0_3 d_trip0_2 d_trip0_1 d_trip0_0
 + d_trip1_4 d_trip1_3 d_trip1_2 d_trip1_1 d_trip1_0 d_notrip1 d_notrip0 d_trip0h_4 d_trip0h_3
 + d_trip0h_2 d_trip0h_1 d_trip0h_0 d_trip1h_4 d_trip1h_3 d_trip1h_2 d_trip1h_1 d_trip1h_0
 + d_notriph1 d_notriph0 d_done d_fstart d_pe1 d_pe0 ]
 + [ o_rst3 o_rst2 o_rst1 o_rst0 o_rst_ab o_sp3 o_sp2 o_sp1 o_sp0 o_seln3 o_seln2 o_seln1
-+ o_seln0 o_selp3 o_selp2 o_selp1 o_selp0 o_mod o_phw o_phl o_wr o_tseln o_tselp o_ca o_cb o_cx
++ o_seln0 o_selp3 o_selp2 o_selp1 o_selp0 o_mod o_phw o_phl o_wr o_tseln o_tselp o_ca o_cb
 + o_az o_thp o_clk_cmp o_code4 o_code3 o_code2 o_code1 o_code0 o_half o_tsrc_en o_ev1 o_ev0
 + o_ev_valid o_ev_masked o_ev_row1 o_ev_row0 o_trip0_4 o_trip0_3 o_trip0_2 o_trip0_1 o_trip0_0
 + o_trip1_4 o_trip1_3 o_trip1_2 o_trip1_1 o_trip1_0 o_notrip1 o_notrip0 o_trip0h_4 o_trip0h_3
@@ -80,7 +80,6 @@ rb_tseln tseln o_tseln 1k
 rb_tselp tselp o_tselp 1k
 rb_ca ca o_ca 1k
 rb_cb cb o_cb 1k
-rb_cx cx o_cx 1k
 rb_az az o_az 1k
 rb_thp thp o_thp 1k
 rb_clk_cmp clk_cmp o_clk_cmp 1k

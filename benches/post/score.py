@@ -18,7 +18,7 @@ auto-zero ends (`az` falls one tick later, after the reset has begun), and, for 
 strobe (reference read):
 
     contrast (T, C) = max(inputs at signal) - min(inputs at signal)
-    intensity (I)   = max(inputs at strobe) - min(inputs at signal)
+    intensity (I)   = min(inputs at strobe) - min(inputs at signal)
 
 An event is true when the contrast (or intensity) exceeds the input-referred threshold. A read
 whose truth lies within `guard_mv` of the threshold is a scene error; so is a truth that differs
@@ -192,7 +192,7 @@ def score(cols, params, strobes, columns=(0, 1)):
             ins_sig = [at(t, need(cols, f"{k}{r}{c}"), tsig) for r in rows for k in ("pd", "s")]
             if mode == "I":
                 ins_ref = [at(t, need(cols, f"{k}{r}{c}"), ts) for r in rows for k in ("pd", "s")]
-                truth = max(ins_ref) - min(ins_sig)
+                truth = min(ins_ref) - min(ins_sig)
             else:
                 truth = max(ins_sig) - min(ins_sig)
             ev = int(at(t, need(cols, f"ev{c}"), t_ev) > LOGIC_HIGH)

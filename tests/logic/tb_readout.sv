@@ -9,7 +9,7 @@ module tb_readout;
   logic [4:0] start_code;
   logic [7:0] gap;
   logic [3:0] rst, sp, seln, selp;
-  logic rst_ab, mod, phw, phl, wr, tseln, tselp, ca, cb, cx, az, thp, clk_cmp;
+  logic rst_ab, mod, phw, phl, wr, tseln, tselp, ca, cb, az, thp, clk_cmp;
   logic [4:0] code, trip0, trip1, trip0h, trip1h;
   logic half, tsrc_en, ev_valid, ev_masked, done, fstart;
   logic [1:0] ev, ev_row, notrip, notriph, pe;
@@ -44,7 +44,7 @@ module tb_readout;
     seq_c = {rep("S", dut.N_SEL), rep("W", dut.N_W), rep("L", dut.N_L), rep("R", dut.N_RST),
              rep("l", dut.N_L), rep("w", dut.N_W), rep("K", dut.N_STB)};
     seq_i = {rep("S", dut.N_SEL), rep("L", dut.N_L_I), rep("R", dut.N_RST), rep("P", dut.N_WR),
-             rep("w", dut.N_W), rep("K", dut.N_STB)};
+             rep("l", dut.N_L), rep("K", dut.N_STB)};
   end
   function automatic string seq_of(input logic [1:0] mm);
     case (mm)
@@ -150,7 +150,7 @@ module tb_readout;
     expect_bits("selp", selp, 0);
     expect_bits("phw/phl/wr", {phw, phl, wr}, 0);
     expect_bits("tseln/tselp", {tseln, tselp}, 0);
-    expect_bits("ca/cb/cx", {ca, cb, cx}, 0);
+    expect_bits("ca/cb", {ca, cb}, 0);
     expect_bits("az", az, az_want);
     expect_bits("thp/clk_cmp", {thp, clk_cmp}, 0);
     expect_bits("code/half", {code, half}, 0);
@@ -189,9 +189,8 @@ module tb_readout;
     expect_bits("wr", wr, ph == "P");
     expect_bits("ca", ca, (ph == "W" || ph == "w") && cm != M_I);
     expect_bits("cb", cb, ph == "L" || ph == "l");
-    expect_bits("cx", cx, ph == "w" && cm == M_I);
     expect_bits("az", az, ph == "W" || ph == "L" || tail);
-    expect_bits("thp", thp, ph == "w" || ph == "K");
+    expect_bits("thp", thp, ph == "w" || ph == "K" || (ph == "l" && cm == M_I));
     expect_bits("clk_cmp", clk_cmp, ph == "K");
     expect_bits("pe", pe, (ph == "Q") ? 2'b00 : !pix ? 2'b01 : {rows[1] | rows[3], rows[0] | rows[2]});
     expect_bits("tseln", tseln, !pix && (ph == "W" || ph == "w"));
@@ -371,18 +370,18 @@ module tb_readout;
   endtask
 
   task automatic idle_check(input string where);
-    if ({rst, sp, seln, selp, mod, phw, phl, wr, tseln, tselp, ca, cb, cx, az, thp, clk_cmp, code, half, tsrc_en, pe} !== '0)
+    if ({rst, sp, seln, selp, mod, phw, phl, wr, tseln, tselp, ca, cb, az, thp, clk_cmp, code, half, tsrc_en, pe} !== '0)
       fail($sformatf("controls not idle: %s", where));
   endtask
 
   int count_x;
   task automatic count_unknown();
-    logic [69:0] all;
-    all = {rst, rst_ab, sp, seln, selp, mod, phw, phl, wr, tseln, tselp, ca, cb, cx, az, thp,
+    logic [68:0] all;
+    all = {rst, rst_ab, sp, seln, selp, mod, phw, phl, wr, tseln, tselp, ca, cb, az, thp,
            clk_cmp, code, half, tsrc_en, ev, ev_valid, ev_masked, ev_row, trip0, trip1, notrip,
            trip0h, trip1h, notriph, done, fstart, pe};
     count_x = 0;
-    for (int i = 0; i < 70; i++) if (all[i] === 1'bx || all[i] === 1'bz) count_x++;
+    for (int i = 0; i < 69; i++) if (all[i] === 1'bx || all[i] === 1'bz) count_x++;
   endtask
 
   function automatic int exp_trip(input int c, input int h, input int s0);

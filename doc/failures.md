@@ -34,7 +34,7 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   node on the switch junction: +1 to +10%). The twin banks double the summing-node capacitance and
   the frozen auto-zero noise (noise bench 1.87 mV, stretch limit 1.5).
 - **I mode with side A for the signal reads -alpha x intensity - threshold** and can never fire.
-  Fix: in I mode side B samples vmin_sig (cb) and takes vmax_ref through cx.
+  Fix: in I mode side B takes both reads (now vmin_sig and vmin_ref through cb).
 - **thp falling before the strobe** let the threshold and trim plates float and pick up switch
   charge (-10 mV input-referred threshold, a 0.28 mV first trim step). Fix: thp stays high
   through the strobe tick.
@@ -154,11 +154,15 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **Whole pair, I mode: vmin stops near 0.5 to 0.66 V** (whole3 I segment, tt: 248 mV above PD at
   1.3 V of exposure, 54 mV at 1.0 V), so F16 misses; the replica's NMOS load runs out of headroom.
   Open.
-- **Whole pair, I mode: a dark row reads about 130 mV of intensity** (236 mV for 100 mV of
-  exposure, tt): intensity is vmax_ref (a W read) less vmin_sig (an L read), and the read kicks of
-  the two phase types have opposite signs, so they add instead of cancelling as they do between
-  the signal and reference reads of T and C. Open; reading the reference in an L phase as well
-  (vmin_ref after the reset level is written) would make the kicks common.
+- **Whole pair, I mode: a dark row reads about 130 mV of intensity** (whole3 I segment, tt: 245
+  and 192 mV at the pixel nodes for 100 and 50 mV of exposure, the chain reading the nodes
+  faithfully). vp parks at vdd and falls to PD + Vsg in an L phase, which pulls the winning PMOS
+  input's gate (PD) down by about 10% of the fall; in a W phase vn rises from vss and pulls PD up
+  (+71 mV at the reset level). Intensity was vmax_ref (a W read) less vmin_sig (an L read), so the
+  two kicks added. Fix: the I-mode reference read is an L phase too (vmin_ref through cb, side A
+  idle, the cx switch and its control removed); the kicks now differ only by about 10% of the
+  intensity. Same scene after the fix (tt, schematic, by hand): 103.8 and 51.1 mV at the nodes,
+  events right.
 - **Test mode reads about 30 mV less contrast than the test source applies** (seq, tt: VGA output
   -119.5 mV at code 16 of the half-LSB ramp, about -5 mV expected, and a slope of 15 to 17 mV a
   code against 10), and the first slot after priming trips at once (+9.5 mV at code 14). Cause not

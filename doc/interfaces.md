@@ -111,8 +111,8 @@ phase lengths are localparams there; `benches/scenes.py` reads them.
 | L_sig | 4 (I: 5) | selp, phl, cb, az | selp, phl, cb, az | selp, phl, cb, az | tselp, phl, cb, az |
 | write | 8 | seln, phw, wr; sp for the first 7 | - | (after reset) seln, phw, wr; sp for the first 7 | - |
 | reset | 2 | - | rst (split falls, below) | rst in the first tick | tsrc to code 0, half 0 |
-| L_ref | 4 | selp, phl, cb | selp, phl, cb | - | tselp, phl, cb |
-| W_ref | 4 | seln, phw, ca, thp | seln, phw, ca, thp | seln, phw, cx, thp | tseln, phw, ca, thp |
+| L_ref | 4 | selp, phl, cb | selp, phl, cb | selp, phl, cb, thp | tselp, phl, cb |
+| W_ref | 4 | seln, phw, ca, thp | seln, phw, ca, thp | - | tseln, phw, ca, thp |
 | strobe | 1 | comparator clk, thp | clk, thp | clk, thp | clk, thp |
 | reset PD | 2 | rst (PD reset), pe off | - | - | - |
 
@@ -123,8 +123,9 @@ keeps a 5-tick L_sig: a bright row can need vp to fall from vdd by about 2 V. Se
 phase-gated: the NMOS select (seln, tseln) is on only in the W phases and the write, the PMOS
 select (selp, tselp) only in the L phases. az is held one tick past L_sig (into the reset), so cb
 opens while the summing nodes are still held and its charge cancels between the signal and
-reference reads; thp stays high through the strobe. In I mode side B samples vmin_sig (cb) and
-takes vmax_ref through cx. pe0/pe1 (ext line-pair enables) are high from sel to strobe for the pair
+reference reads; thp stays high through the strobe. In I mode both reads are L phases: side B
+samples vmin_sig and vmin_ref through cb and side A is idle, so the read kicks of the PMOS inputs
+are common to both reads. pe0/pe1 (ext line-pair enables) are high from sel to strobe for the pair
 of each selected row (pair 0 in test mode). rst_ab is high in T, C and test (RST of the deselected
 rows rests at vab), low in I.
 
