@@ -111,11 +111,12 @@ xtps  vp  phlb tp vdd  sg13_hv_pmos w=1u l=0.45u
 xgnd  gpd vbn vss vss  sg13_hv_nmos w=1u l=4u m=3
 xgnds gcn phl gpd vss  sg13_hv_nmos w=1u l=0.45u
 
-* line loads 4u/4u, limiters of 8 units (4 uA), phase and pair-enable switches
-xnl0  b0  gcn ln0 vss  sg13_hv_nmos w=4u l=4u
-xnl1  bb0 gcn ln1 vss  sg13_hv_nmos w=4u l=4u
-xnl2  b1  gcn ln2 vss  sg13_hv_nmos w=4u l=4u
-xnl3  bb1 gcn ln3 vss  sg13_hv_nmos w=4u l=4u
+* line loads 16u/2u, weak inversion for a low gcn; 32u/2u on gcn did not settle the L phase in
+* 4 ticks. Limiters of 8 units (4 uA), phase and pair-enable switches.
+xnl0  b0  gcn ln0 vss  sg13_hv_nmos w=16u l=2u
+xnl1  bb0 gcn ln1 vss  sg13_hv_nmos w=16u l=2u
+xnl2  b1  gcn ln2 vss  sg13_hv_nmos w=16u l=2u
+xnl3  bb1 gcn ln3 vss  sg13_hv_nmos w=16u l=2u
 xnlm0 lm0 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
 xnlm1 lm1 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
 xnlm2 lm2 vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
@@ -129,11 +130,15 @@ xnsw2 nx2 pe1 lm2 vss  sg13_hv_nmos w=1u l=0.45u
 xnwl3 ln3 phl nx3 vss  sg13_hv_nmos w=1u l=0.45u
 xnsw3 nx3 pe1 lm3 vss  sg13_hv_nmos w=1u l=0.45u
 
-* max selector followers; drain switches phlb and pe
-xnf0  fn0 b0  gcn vss  sg13_hv_nmos w=1u l=2u
-xnf1  fn1 bb0 gcn vss  sg13_hv_nmos w=1u l=2u
-xnf2  fn2 b1  gcn vss  sg13_hv_nmos w=1u l=2u
-xnf3  fn3 bb1 gcn vss  sg13_hv_nmos w=1u l=2u
+* max selector followers 8u/1u, body at gcn in one isolated p-well: the winning line sits 0.6 V
+* above gcn (1.03 V for 1u/2u on the substrate), low enough that the winning input keeps nearly
+* the replica's source-drain voltage at low PD (F16). Larger followers couple the lines' W swing
+* into gcn. Drain switches phlb and pe.
+xnf0  fn0 b0  gcn gcn  sg13_hv_nmos w=8u l=1u
+xnf1  fn1 bb0 gcn gcn  sg13_hv_nmos w=8u l=1u
+xnf2  fn2 b1  gcn gcn  sg13_hv_nmos w=8u l=1u
+xnf3  fn3 bb1 gcn gcn  sg13_hv_nmos w=8u l=1u
+xiso  gcn vdd vss isolbox w=14u l=12u
 xnfs0 fn0 phlb fm0 vdd sg13_hv_pmos w=1u l=0.45u
 xnfe0 fm0 pe0b fsr vdd sg13_hv_pmos w=1u l=0.45u
 xnfs1 fn1 phlb fm1 vdd sg13_hv_pmos w=1u l=0.45u
@@ -148,19 +153,21 @@ xfsr  fsr vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=6
 * output replica: pixel PMOS input and select, copy of the NMOS load path
 xrp   rpd vmin vp vdd  sg13_hv_pmos w=1.5u l=1u
 xrps  vmin phlb rpd vdd sg13_hv_pmos w=0.5u l=0.45u
-xrpl  vmin gcn lnr vss sg13_hv_nmos w=4u l=4u
+xrpl  vmin gcn lnr vss sg13_hv_nmos w=16u l=2u
 xrpw  lnr phl lnq vss  sg13_hv_nmos w=1u l=0.45u
 xrplm lnq vbn vss vss  sg13_hv_nmos w=1u l=4u m=8
 
-* loser floor: hs = gcn + Vsg; a losing line that falls below hs - Vgs is held there
+* loser floor: hs = gcn + Vsg; a losing line that falls below hs - Vgs is held there. Clamps
+* 1u/2u keep the floor under the winning line with four tied inputs at ff_cold; 4u/0.5u and
+* 2u/1u fed the winners there (vmin up to 20 mV low, tie_l_k4 -4.9 mV).
 xhsq  hsq vbp vdd vdd  sg13_hv_pmos w=4u l=4u
 xhss  hs  phlb hsq vdd sg13_hv_pmos w=1u l=0.45u
 xhsf  vss gcn hs  vdd  sg13_hv_pmos w=4u l=1u
 xhsl  hs  phlb vss vss sg13_hv_nmos w=1u l=0.45u
-xcf0  cf  hs  b0  vss  sg13_hv_nmos w=4u l=0.5u
-xcf1  cf  hs  bb0 vss  sg13_hv_nmos w=4u l=0.5u
-xcf2  cf  hs  b1  vss  sg13_hv_nmos w=4u l=0.5u
-xcf3  cf  hs  bb1 vss  sg13_hv_nmos w=4u l=0.5u
+xcf0  cf  hs  b0  vss  sg13_hv_nmos w=1u l=2u
+xcf1  cf  hs  bb0 vss  sg13_hv_nmos w=1u l=2u
+xcf2  cf  hs  b1  vss  sg13_hv_nmos w=1u l=2u
+xcf3  cf  hs  bb1 vss  sg13_hv_nmos w=1u l=2u
 xcfs  cf  phlb vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * ---- TEST ROW (on b0 / bb0)

@@ -114,7 +114,8 @@ outside CI for its CPU time.
      - The I-mode write through the NMOS pair cannot follow PD below about 0.9 V.
      - blocks a row
      - I-mode order: L_sig reads PD through the PMOS inputs, reset, write the reset level, W_ref.
-     - ``whole3`` I segment at 0.3, 0.7, 1.0 and 1.3 V of exposure (by hand; open, see pending)
+     - ``whole3`` I segment at 0.3, 0.7, 1.0 and 1.3 V of exposure (by hand; open, see pending);
+       ``l_floor`` at the four corners: vmin - PD +2.7 to +5.8 mV at PD 0.3 V
    * - F17
      - The write pedestal makes brightening and darkening thresholds differ by 2|eps|.
      - degrades margin
@@ -239,7 +240,7 @@ outside CI for its CPU time.
      - blocks a row as scored
      - Events judged at every exposure; F16 judged on vmin against the lowest input (10 mV); the
        output's linear range at gain 1 printed.
-     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stays 335 and 102 mV above PD at 1.3 and 1.0 V (F16; signoff sim whole3 at tt, schematic, scene nodes at 74 fF; the CI run before: 248 and 54 mV); ``l_floor`` (benches/long.toml) measures the floor; cause and a first resizing in doc/failures.md
+     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stays 335 and 102 mV above PD at 1.3 and 1.0 V (F16; signoff sim whole3 at tt, schematic, scene nodes at 74 fF; the CI run before: 248 and 54 mV); ``l_floor`` (benches/long.toml) measures the floor: vmin - PD +2.7 to +5.8 mV at PD 0.3 V at the four corners since the L-phase change (max selector's followers in an isolated p-well, schematic), whole3 not rerun since; cause and fix in doc/failures.md
    * - L8
      - C mode read only fixed pairs: an edge between rows 1 and 2 never fired.
      - blocks C-mode coverage
@@ -263,7 +264,7 @@ outside CI for its CPU time.
        stored S.
      - blocks a row (main_all)
      - S 59 fF and a 32 fF cmim on PD (kicks agree within 1 to 3%); vn and vp held at the rails outside their phase
-     - ``kick`` bench; ``whole_c`` and ``whole3`` T segments: kick_still 0.29 / 0.56 / 0.97 / 1.06 mV at tt, ss_hot, ss_cold, ff_cold (met); whole-pair T segment not yet judged
+     - ``kick`` bench; ``whole_c`` and ``whole3`` T segments: kick_still 0.52 / 0.34 / 0.84 / 1.55 mV at tt, ss_hot, ss_cold, ff_cold since the L-phase floor change (missed at ff_cold by 0.05 mV, see pending; 0.29 / 0.56 / 0.97 / 1.06 before); whole-pair T segment not yet judged
    * - V1
      - I mode: a dark row after a bright one needs vp to rise 1.25 V in L_sig.
      - blocks a row (main_tt)

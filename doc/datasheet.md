@@ -13,7 +13,7 @@ and the design review.
 | supply | vdd 3.0 to 3.6 V (sg13_hv), vddl 1.08 to 1.32 V (logic), vref 1.20 V, vrst 1.60 V | specification |
 | readout clock | 4 MHz (tick 250 ns) | rtl/readout.sv |
 | row slot | T 28 ticks (7.0 us), C 20 ticks (5.0 us, row pair), I 21 ticks (5.25 us), test 20 ticks | rtl/readout.sv, doc/interfaces.md |
-| phases | W and L 4 ticks (I-mode L_sig 5), write 8 ticks, set by the extractor's settling (0.79 / 0.98 us at ss_hot) | tie, pixel_write benches |
+| phases | W and L 4 ticks (I-mode L_sig 5), write 8 ticks, set by the extractor's settling (0.82 / 0.97 us at ss_hot) | tie, pixel_write benches |
 | frame time at 800 fps | T 128 x 7.0 us = 0.90 ms (1.40x margin), I 0.67 ms (1.86x), C 64 x 5.0 us = 0.32 ms (3.9x) | by calculation |
 | threshold | 16 codes of 8 mV input-referred at gain 4 (code 5 = 40 mV) | thref |
 | trim | 17 levels per column (4-bit code plus its own enable; enable low = level 0), 3.111 mV a level at gain 4, reach +-24.89 mV | thref, vga |
@@ -25,16 +25,19 @@ and the design review.
 
 Runs: one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra.toml`, every
 block bench at tt, ss_hot, ss_cold and ff_cold, schematic), and the whole-pair runs by hand at tt
-where marked.
+where marked. The ext and ext + pixel rows (tie, kick, pixel_write, l_floor) are from `signoff
+sim` at the four corners after the L-phase floor change (F16); the whole-pair rows predate it.
 
 | block | figure | value | bench |
 |---|---|---|---|
-| ext | tie error W / L, two and four tied inputs (tt, ss_hot, ss_cold, ff_cold) | -0.30 to 0.23 / -0.10 to 1.09 mV | tie |
-| ext | phase settling to 0.5 mV, W / L (four corners) | 0.62 to 0.77 / 0.81 to 0.98 us | tie |
-| ext | I-mode dark row after a bright one (vmin against a plain dark read) | -0.07 to -0.36 mV | tie |
-| ext | current per column (bench current less its 1 uA bias) | 6.3 to 6.9 uA (budget 7) | tie |
-| ext + pixel | write pedestal eps (tt, ss_hot, ss_cold, ff_cold) | 0.73 / 1.39 / -1.32 / 1.04 mV | pixel_write |
-| ext + pixel | still pixel in T mode, read kicks included | 0.29 / 0.56 / 0.97 / 1.06 mV | kick |
+| ext | tie error W / L, two and four tied inputs (tt, ss_hot, ss_cold, ff_cold) | -0.42 to 0.33 / -0.79 to 0.99 mV | tie |
+| ext | phase settling to 0.5 mV, W / L (four corners) | 0.64 to 0.82 / 0.82 to 0.98 us | tie |
+| ext | I-mode dark row after a bright one (vmin against a plain dark read) | -0.21 to -0.47 mV | tie |
+| ext | vmin - PD in a held L phase at PD 1.55 / 0.67 / 0.3 V (four corners) | -5.2 to -3.6 / -2.2 to 0.0 / +2.7 to +5.8 mV (F16 limit 10) | l_floor |
+| ext | the same at PD 0.2 V (stretch) | +7.8 / +13.6 / +18.8 / +5.4 mV (tt, ss_hot, ss_cold, ff_cold) | l_floor |
+| ext | current per column (bench current less its 1 uA bias) | 6.48 to 7.01 uA (budget 7; 7.01 at ff_cold) | tie |
+| ext + pixel | write pedestal eps (tt, ss_hot, ss_cold, ff_cold) | 0.80 / 1.35 / -1.30 / 0.89 mV | pixel_write |
+| ext + pixel | still pixel in T mode, read kicks included | 0.52 / 0.34 / 0.84 / 1.55 mV (limit 1.5: missed at ff_cold) | kick |
 | pixel | S droop over 1.25 ms, neighbours at the clamp | 0.02 to 0.12 mV | pixel_droop |
 | pixel | PD swing under the clamp at 30 pA, 85 C, 1.25 ms | 237 mV (C-mode load) | clamp (ss_hot) |
 | vga | gain error at gains 1, 2, 4, 8 (20-tick slot; worst over the four corners) | -1.63 (ff_cold), -0.58, -0.38, -0.20 % | vga_gain |
@@ -66,9 +69,10 @@ other runs sharing the machine.
 
 ## Known limits of this cut
 
-1. I mode: vmin follows PD down to about 0.5 to 0.66 V only, so intensities above about 1.0 V read
-   low (F16), and the L_sig read kicks PD down by about 130 mV without a matching kick in the
-   W_ref read, so a dark row reads about 130 mV of intensity.
+1. I mode: in a held L phase vmin follows PD within 6 mV down to 0.3 V at every corner (l_floor;
+   at 0.2 V within 19 mV), but the whole-pair I segment has not been rerun since, and the L_sig
+   read kicks PD down by about 130 mV without a matching kick in the W_ref read, so a dark row
+   reads about 130 mV of intensity.
 2. The test path reads about 30 mV less contrast than the test source applies (seq at tt), and
    the first test slot after priming trips at once; the sequencer's trip codes are not yet
    meaningful.
@@ -81,3 +85,5 @@ other runs sharing the machine.
    see (architecture, known limit 1); the drawn group's flat-field offset is later work.
 7. The PD/S kick balance holds for the bench photodiode's 28 fF; about 0.19 mV of T-mode error
    per fF of photodiode capacitance (design review Q3, by hand).
+8. A still pixel reads 1.55 mV in T mode at ff_cold (kick, limit 1.5): the W reads' near-tie
+   offset (+1.26 mV between the signal and reference reads) is no longer offset by the L reads.

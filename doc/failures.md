@@ -174,8 +174,50 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   +1.1 mV at 0.67 V and +49.7 at 0.3 V (line 1.63 V). With followers of 8u/1u and line loads and
   the replica's load of 8u/2u (gcn 0.70 V, line 1.50 V): +2.0 mV at 0.56 V, +12.7 mV at 0.3 V,
   +39.6 mV at 0.2 V; the tie bench with it at tt meets every tie row (L ties 0.16-0.70 mV, L
-  settling 0.80 us against 0.88). It still misses F16's 10 mV at 0.3 V, and it is not taken
-  until the tie, kick, clamp and write benches have run with it at every corner.
+  settling 0.80 us against 0.88). It still misses F16's 10 mV at 0.3 V and was not taken.
+- **The winning input's select sat in triode while the replica's was saturated** (F16, the
+  rest of the floor). A pixel's PMOS select, with its gate at vss, needs about 1.48 V on its
+  source to pass 1.5 uA, so the winning input's drain cannot fall below that. With the line at
+  1.50 V (the resizing above) or 1.65 V (the same at ss_cold) the select runs in triode and the
+  input keeps only 0.19 V of source-drain voltage at PD 0.3 V (tt), while the replica's select
+  drains to vmin and stays saturated (0.30 V). The winner needs more gate drive for the same
+  current, so vmin reads high. Both selects saturate only with the line near 1.2 V, so the line
+  had to come down by about 0.3 V at every corner. Fix: the max selector's followers (8u/1u) sit
+  in one isolated p-well with their body on gcn (kit isolbox), which takes the line from
+  gcn + 1.03 V to gcn + 0.62 V; line loads and the replica's load are 16u/2u; the loser floor's
+  clamps are 1u/2u. The winning line at PD 0.3 V is now 1.28 V at tt and 1.42 V at ss_cold, and
+  the winning input keeps 0.26 V against the replica's 0.30 V (tt).
+  `signoff sim benches/long.toml l_floor` at each corner (schematic), vmin - PD at PD 1.55, 0.67,
+  0.3 and 0.2 V: tt -4.2, -0.7, +2.8, +7.8 mV; ss_hot -5.2, -2.2, +3.2, +13.6 mV; ss_cold -3.6,
+  0.0, +5.8, +18.8 mV; ff_cold -4.0, -0.3, +2.7, +5.4 mV (before: +220, +361, +393 and +98 mV at
+  0.3 V). The 0.2 V stretch figure is met at tt and ff_cold only.
+- **Larger followers on the substrate made the L phase ring** (tie bench, tt and ss_hot, edited
+  copies of ext). Followers of 16u/0.5u or 32u/0.5u with loads of 32u/2u or 64u/2u gave the low
+  line, but their channel charge lifts the floating gcn while the lines rise in W, and the next L
+  phase crashed the lines to the floor and settled in 1.06 to 2.0 us. Loads of 32u/2u or 32u/4u
+  with the isolated followers settled in 1.09 to 1.69 us. Fix: 16u/2u loads and 8u/1u followers,
+  with the isolated well doing the rest (L settling 0.82 to 0.98 us over the four corners).
+- **The loser floor fed the winning lines** (tie bench, ff_cold). With the winner 0.62 V over
+  gcn, the floor's clamps at 4u/0.5u or 2u/1u sourced current into the winning lines, most with
+  four tied inputs (tie_l_k4 -4.9 mV at 2u/1u; l_floor -19.5 mV at PD 1.55 V at 4u/0.5u). Fix:
+  clamps of 1u/2u (tie_l_k4 -0.79 mV). A trial at 1u/4u stopped at ff_cold with 'timestep too
+  small' in the isolbox's reverse-leakage diode (dinrevl), a risk to watch in the long benches.
+- **A dummy pair-enable switch in the replica's load path made vmin 3.5 mV higher at every
+  PD.** It matched the replica's source drop to the lines', but then the replica's load, with
+  vmin on its drain, carries 3.5% less than the winner's at PD 0.3 V (channel-length modulation
+  at l = 2 um). Without the switch the two effects largely cancel. Not kept.
+- **kick_still misses by 0.05 mV at ff_cold** (kick bench: 1.549 mV against 1.5; 1.06 before).
+  The W reads of the still pixel sit 6.5 mV (signal, inputs tied) and 5.3 mV (reference, S 2.8
+  mV above PD) above the higher input, so W contributes +1.26 mV. The L reads used to differ by
+  0.62 mV the other way (soft selection between inputs 6.4 and 3.5 mV apart), which hid it. The
+  sharper L selection now differs by 0.02 mV. Clamp sizes from 1u/2u to 2u/1u and a halved floor
+  bias moved the figure between 1.43 and 1.58 mV. Open: the W selector's near-tie offset.
+- **Column current 7.01 uA at ff_cold against the 7 uA budget** (tie bench, bench current less
+  its 1 uA bias; 6.86 uA before). The lines now swing further between their L and W levels (the
+  winning L line is at 1.28 V instead of 1.84 V at tt); the increase has not been broken down.
+  Open.
+- **The l_floor deck did not start at ff_cold** (operating point with the L phase on). The deck
+  now ramps the supplies, starts the L phase at 4 us and caps the step at 10 ns.
 
 ## Logic and benches
 
