@@ -63,8 +63,8 @@ class BenchError(Exception):
 
 def osdi_init(pdk_root):
     models = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    # xtrtol 2: XSPICE holds trtol at 1; 2 moved no strobe by more than 0.1 mV input-referred
-    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck", "set xtrtol=2"]
+    # XSPICE's trtol stays at its 1: at 2 the T segment stopped with 'timestep too small'
+    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck"]
     for m in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         lines.append(f"osdi {os.path.join(models, m)}")
     return "\n".join(lines) + "\n"
