@@ -14,3 +14,9 @@ build/gds/group.gds: layout/group.py cells/group.sp cells/pixel.sp cells/ext.sp
 
 layout-png: build/gds/group.gds
 	$(KLAYOUT) -zz -rd gds=$< -rd png=doc/group.png -r layout/picture.py
+
+# flat-field offset of the extracted group, nominal sample (the row's 12 samples: add SAMPLES=12)
+SAMPLES ?= 0
+.PHONY: flat
+flat: gds
+	signoff sim signoff/group.toml flat --corner $(CORNER) --samples $(SAMPLES) -j 2

@@ -22,8 +22,8 @@ event threshold without light, so that a tester can set the static 4-bit thresho
 
 ## Results
 
-Schematic-level figures (the group is drawn, DRC and LVS clean, but no bench runs on its
-extraction yet), from one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample),
+Schematic-level figures (the drawn group's flat-field offset, from its extraction, is in the
+second table), from one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample),
 except the whole-pair rows marked by hand. Every limit is the specification's, locked in
 `signoff/bectra.limits.toml`, or the project's own (block budgets, design review). Rows not met
 stand in `signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN, not a
@@ -57,6 +57,7 @@ sign-off.
 | comparator decision, 1 mV (ns) | <= 50 | 2.6 | 3.6 | 3.2 | 2.0 | met |
 | test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
 | bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
+| group_flat_offset, extracted group, 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
 
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
@@ -98,5 +99,5 @@ failed is on the pending list, which CI prints.
 | `benches/post/` | measurement code (scene scoring, sequencer check), tested in `tests/` |
 | `layout/` | `group.py` draws the group from the kit's PCells (`make gds`); `picture.py` renders doc/group.png |
 | `signoff/` | the sign-off configurations (`bectra.toml`, and `group.toml` for the drawn group), the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, the readout's Icarus bench, the planted fault |
+| `tests/` | pytest tests of the measurement code, the readout's Icarus bench, the planted faults (circuit and layout) |
 | `doc/` | interfaces, datasheet, failures, design review |

@@ -1,8 +1,8 @@
 # Bectra column pair: datasheet (first cut, schematic level)
 
 Every figure here is from a schematic-level simulation (kit devices with junction areas, wire
-loads estimated), at the corner named, by the bench named. The group of 2x2 pixels and both
-columns' extractors is drawn (section Drawn group), but no bench runs on its extraction yet. Corners:
+loads estimated), at the corner named, by the bench named, except the flat-field offset of the
+drawn group (section Drawn group), which is simulated on its extracted netlist. Corners:
 tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C, wcs), ss_cold (3.0 V, 0 C, wcs), ff_cold (3.6 V, 0 C, bcs).
 Limits are the specification's; the project's own rows come from the architecture's block budgets
 and the design review.
@@ -75,7 +75,7 @@ Column 1's ext is column 0's floorplan shifted to the right; the pixels sit abov
 | ports | the 50 ports of cells/group.sp, each labelled on its Metal3 track in the top cell |
 
 Wiring figures are each net's total extracted capacitance (to ground and to other nets) from
-`signoff extract signoff/group.toml group`; they are not yet in any bench.
+`signoff extract signoff/group.toml group`; the flat bench simulates that netlist.
 
 Matching, as drawn:
 - The four pixels are one tile repeated at the pitch, with the PD and S inputs side by side
@@ -96,7 +96,34 @@ pd01, which is also column 0's pdr, couples 7.3 fF to mod against under 0.5 fF o
 | DRC | `signoff run signoff/group.toml --only drc` | PASS |
 | LVS (Magic, netgen) | `signoff run signoff/group.toml --only lvs` | PASS, circuits match uniquely (336 devices, 212 nets) |
 | extraction | `signoff run signoff/group.toml --only pex` | PASS, 5052 fF of wiring |
-| group_flat_offset | no bench yet | pending (signoff/pending) |
+| group_flat_offset (stretch) | `signoff run signoff/group.toml` (flat, 12 samples at four corners) | 13.38 mV at ff_cold against 10: missed, pending (signoff/pending) |
+| planted layout fault | `signoff run signoff/group.toml` (faults) | branch_via_left_out caught by LVS |
+
+### Flat-field offset
+
+The flat bench (benches/flat.sp) reads the extracted group in C mode as the readout drives it:
+both columns, pairing A (rows 0 and 1 reset together) and pairing B (the group's row 1 as row 1,
+its row 0 standing in for row 2, their resets falling one tick apart). Every PD and every S sits
+at one level for the signal read, 163 mV under the reset level: the bench sets it by a reset to
+1.45 V, because equal photocurrents would drop the pixels by their own node capacitances. A read
+is (vmax - vmin) at the end of the signal phases less (vmax - vmin) at the end of the reference
+phases. A sample's figure is the largest magnitude of its four reads, and the row takes the mean
+plus 3 sigma of that over 12 mismatch samples. The loads are the 124 undrawn rows, the left and
+right neighbours' S and PD, and 0.2 pF for each VGA bank; bias is a bench 0.5 uA per unit.
+
+| corner | group_flat_offset (mV, limit 10) | worst read, signed mean +- 3 sigma (mV) | reads' means (mV) |
+|---|---|---|---|
+| tt | 9.04 | c0b: -3.50 +- 5.49 | -3.90 / -3.27 / -3.50 / -2.61 |
+| ss_hot | 5.12 | c0b: -0.21 +- 5.31 | -0.14 / -0.64 / -0.21 / -0.69 |
+| ss_cold | 8.17 | c1b: 1.17 +- 7.95 | 3.12 / 1.84 / 3.10 / 1.17 |
+| ff_cold | 13.38 (missed) | c1b: -4.98 +- 9.89 | -8.00 / -6.26 / -7.44 / -4.98 |
+
+Reads are c0a / c1a / c0b / c1b (column, pairing). The signed column gives the single read with
+the widest 3-sigma span; the row's figure reads 0.4 to 1.5 mV under it at ss_hot, ss_cold and
+ff_cold. At ff_cold the reads average -5.0 to -8.0 mV: between the reset and the signal level
+vmax follows PD with a gain of 1.026 and vmin with 0.985 (sample 1, column 0), so a flat field reads
+as contrast in proportion to its drop. A run of the whole configuration (DRC, LVS, extraction,
+48 flat runs, the fault) took 38 min 45 s on two cores (76 CPU-min), about 95 CPU-s a run.
 
 ## CPU time (one thread, this machine)
 
@@ -127,7 +154,7 @@ other runs sharing the machine.
    their difference moves by about 20 mV for over 200 ns; the benches read the VGA output at the
    end of W_ref.
 6. Pixel-pair offsets (NMOS pair against PMOS pair) are pixel offsets that the column trim cannot
-   see (architecture, known limit 1); the group is drawn, but its flat-field offset bench over
-   the extraction is later work.
+   see (architecture, known limit 1). On the extracted group a flat field 163 mV under reset reads
+   up to 13.38 mV at 3 sigma (ff_cold), over the stretch row's 10 mV; the other corners meet it.
 7. The PD/S kick balance holds for the bench photodiode's 28 fF; about 0.19 mV of T-mode error
    per fF of photodiode capacitance (design review Q3, by hand).

@@ -188,6 +188,11 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **A size that differed from the cells left no GDS and no error.** The script stopped with
   SystemExit, which KLayout's -r takes as a clean exit (status 0). It raises RuntimeError now,
   which fails make.
+- **Flat-field offset over the stretch row at ff_cold** (flat, extracted group, 12 samples:
+  13.38 mV at 3 sigma against 10; tt 9.04, ss_hot 5.12, ss_cold 8.17). The four reads average
+  -5.0 to -8.0 mV over the samples: between the reset level and a signal 163 mV under it, vmax
+  follows PD with a gain of 1.026 and vmin with 0.985 (sample 1, column 0), so the CDS leaves a
+  part of a flat field's drop as contrast. Not mended yet; the row is printed as missed.
 
 ## Logic and benches
 
@@ -225,6 +230,20 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   XSPICE's truncation tolerance at 1 (no `xtrtol=2`), went through at 48 CPU-s per simulated us
   against 31, with 2 wrong outcomes: the +46 and -46 mV steps (44.6 and 46.6 mV at the pixels)
   do not fire, so the untrimmed threshold sits above 46.6 mV. Not mended yet.
+
+- **Flat bench: the first frame read -1.30 V of contrast** (flat, tt, extracted group, supplies
+  ramped from 0 in 1 us). vbp carries the gates of both columns' PMOS limiters, loads and tails,
+  several pF, and the bench's 0.5 uA took it from 3.18 to 2.50 V over 10 us, so the first reads
+  ran on a falling bias. The bench now starts from the operating point (which ngspice reaches by
+  its transient fallback only).
+- **Flat bench: the first slot after the operating point read 15 mV** against about -3.5 mV in
+  the slots after it: W_sig started from gcp's operating-point level, and vmax settled 21 mV
+  high. A prime (an exposure reset, an L and a W phase) now stands for the column's previous
+  slot, which the product masks.
+- **Flat bench: a signed figure could not be judged.** With four samples at tt the worst reads
+  sat between -8.2 and -3.1 mV, so mean - 3 sigma reached -11.9 mV against a row with a max of 10
+  only, which signoff refused as met by its sign alone. The figure is the magnitude of the worst
+  read.
 
 ## Simulation cost of the whole pair
 
