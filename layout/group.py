@@ -6,7 +6,8 @@ import pya
 
 # ---- SIZES
 # (w um, l um, m) as cells/pixel.sp and cells/ext.sp give them, and the drawn fingers: a device
-# of m units is drawn as one device of total width w*m in that many fingers. Capacitors: (w, l).
+# of m units is drawn as one device of total width w*m in that many fingers. Capacitors and the
+# isolbox: (w, l).
 PIXEL = {
     'xrst': (1, 1.5, 1, 1), 'xsp': (0.3, 0.45, 1, 1), 'xmod': (0.3, 0.45, 1, 1),
     'xnpd': (1, 1.5, 1, 1), 'xns': (1, 1.5, 1, 1),
@@ -18,16 +19,17 @@ PIXEL = {
 FOUR = range(4)
 EXT = {
     # L phase: followers, line loads and the replica's input, load and limiter
-    **{f'xnf{i}': (1, 2, 1, 1) for i in FOUR},
-    **{f'xnl{i}': (4, 4, 1, 1) for i in FOUR},
-    'xrpl': (4, 4, 1, 1), 'xrp': (1.5, 1, 1, 1), 'xrps': (0.5, 0.45, 1, 1),
+    **{f'xnf{i}': (8, 1, 1, 1) for i in FOUR},
+    **{f'xnl{i}': (16, 2, 1, 4) for i in FOUR},
+    'xiso': (14, 12),
+    'xrpl': (16, 2, 1, 4), 'xrp': (1.5, 1, 1, 1), 'xrps': (0.5, 0.45, 1, 1),
     'xrpw': (1, 0.45, 1, 1), 'xrplm': (1, 4, 8, 2),
     **{f'xnlm{i}': (1, 4, 8, 2) for i in FOUR},
     **{f'xnwl{i}': (1, 0.45, 1, 1) for i in FOUR},
     **{f'xnsw{i}': (1, 0.45, 1, 1) for i in FOUR},
     **{f'xnfs{i}': (1, 0.45, 1, 1) for i in FOUR},
     **{f'xnfe{i}': (1, 0.45, 1, 1) for i in FOUR},
-    **{f'xcf{i}': (4, 0.5, 1, 1) for i in FOUR},
+    **{f'xcf{i}': (1, 2, 1, 1) for i in FOUR},
     'xtp': (4, 4, 6, 3), 'xtps': (1, 0.45, 1, 1),
     'xgnd': (1, 4, 3, 1), 'xgnds': (1, 0.45, 1, 1), 'xfsr': (4, 4, 6, 3),
     'xhsq': (4, 4, 1, 1), 'xhss': (1, 0.45, 1, 1), 'xhsf': (4, 1, 1, 1), 'xhsl': (1, 0.45, 1, 1),
@@ -60,7 +62,8 @@ EXT = {
 }
 
 # ---- FLOORPLAN
-# Rows from the bottom; kind n (substrate), p (n-well at vdd) or g (n-well at gcp).
+# Rows from the bottom; kind n (substrate), p (n-well at vdd), g (n-well at gcp) or i (isolated
+# p-well at gcn, inside the column's isolbox).
 # 'D:w:l' is a dummy with every terminal on the row's rail; taps are added every 12 um.
 # The test row's step (s) and base (b) units share one centroid in each column.
 TEST_N = ['xtin0s xtin0b xtin1b xtin1s', 'xtin2b xtin2s xtin3s xtin3b', 'xtin4s xtin4b xtin5b xtin5s',
@@ -70,8 +73,9 @@ TEST_P = ['xtip0s xtip0b xtip1s xtip1b xtip2s', 'xtip2b xtip3s xtip3b xtip4s xti
 EXT_ROWS = (
     [('n', r) for r in TEST_N] + [('p', r) for r in TEST_P] + [
         ('n', 'D:1:4 xnlm0 xnlm1 xrplm xnlm2 xnlm3 D:1:4'),
-        ('n', 'D:4:4 xnl0 xnl1 xrpl xnl2 xnl3 D:4:4 xnf0 xnf1 xnf2 xnf3 xcf0 xcf1 xcf2 xcf3'),
-        ('n', 'xtn xfsk xgnd xlsq xlsf D:1:1.5 xrn D:1:1.5 xrns'),
+        ('n', 'D:4:2 xnl0 xnl1 xrpl xnl2 xnl3 D:4:2'),
+        ('i', 'xnf0 xnf1 xnf2 xnf3'),
+        ('n', 'xtn xfsk xgnd xlsq xlsf D:1:1.5 xrn D:1:1.5 xrns xcf0 xcf1 xcf2 xcf3'),
         ('n', 'xvnk xtns xgnds xlss xccs xhsl xrpw xtsn0 xtsn1 xnwl0 xnsw0 xnwl1 xnsw1 xnwl2 xnsw2'
               ' xnwl3 xnsw3'),
         ('n', 'xpfs0 xpfe0 xpfw1 xpfs1 xpfe1 xpfs2 xpfe2 xpfw3 xpfs3 xpfe3'),
@@ -97,6 +101,12 @@ GAP = 0.5          # between active areas in a row
 TAP_EVERY = 12.0
 PITCH = 0.42       # metal 2-4 track pitch
 LIB = 'SG13_dev'
+# isolbox: drawn turned by 90 degrees, so that its inner p-well of (l - 2.1) x (w - 2.1) um holds the
+# four followers in one row; one ptap on gcn at the row's start, none at its end
+ISO_INNER = (11.9, 9.9)
+ISO_RING = 1.05    # NWell ring width, the PCell's wellwidth
+ISO_X0 = 2.4       # row start, clear of the ring on the left
+ISO_BELOW = 0.67   # inner edge to the row's active
 
 L = {name: (layer, 0) for name, layer in [
     ('activ', 1), ('poly', 5), ('cont', 6), ('m1', 8), ('v1', 19), ('m2', 10), ('v2', 29),
@@ -132,7 +142,7 @@ def um(value):
 def check_sizes(cell, table, devices):
     for name, nodes, model, params in devices:
         size = table[name]
-        if model == 'cap_cmim':
+        if model in ('cap_cmim', 'isolbox'):
             want = size
             got = (um(params['w']), um(params['l']))
         else:
@@ -236,7 +246,7 @@ class Item:
     def draw(self, x0, y0, well):
         t = pya.DTrans(x0, y0)
         if self.kind == 'tap':
-            cell = pcell('ptap1' if well == 'n' else 'ntap1', w='1u', l='0.78u')
+            cell = pcell('ptap1' if well in 'ni' else 'ntap1', w='1u', l='0.78u')
             top.insert(pya.DCellInstArray(cell, t))
             return
         cell = pcell('nmosHV' if 'nmos' in self.model else 'pmosHV',
@@ -261,8 +271,8 @@ class Item:
 
 
 def make_item(token, devices, well):
-    rail = 'vss' if well == 'n' else 'vdd'
-    model = 'sg13_hv_nmos' if well == 'n' else 'sg13_hv_pmos'
+    rail = 'vss' if well in 'ni' else 'vdd'
+    model = 'sg13_hv_nmos' if well in 'ni' else 'sg13_hv_pmos'
     if token.startswith('D:'):
         _, w, l = token.split(':')
         return Item('dummy', [rail] * 4, float(w), float(l), 1, model)
@@ -278,6 +288,7 @@ class Row:
         self.segments = [(0, bulk)]
         self.x = 0.0
         self.last_tap = 0.0
+        self.extra = []       # (net, x, y) reached by no device: the isolbox rings
 
     def add(self, item):
         if item.kind != 'tap' and (not self.items or self.x - self.last_tap > TAP_EVERY):
@@ -295,7 +306,7 @@ class Row:
         self.x += 0.1
 
     def new_segment(self, x, bulk):
-        if self.items[-1][1].kind != 'tap':
+        if self.items[-1][1].kind != 'tap' and self.well != 'i':
             self.add_tap()
         self.x = max(self.x, x)
         self.last_tap = -TAP_EVERY
@@ -303,7 +314,7 @@ class Row:
         self.segments.append((len(self.items), bulk))
 
     def close(self):
-        if self.items[-1][1].kind != 'tap':
+        if self.items[-1][1].kind != 'tap' and self.well != 'i':
             self.add_tap()
         self.height = max(it.height for _, it in self.items)
 
@@ -312,7 +323,7 @@ class Row:
         return [self.items[a:b] for a, b in zip(bounds, bounds[1:])]
 
     def terminals(self):
-        return [(net, x + tx, ty) for x, it in self.items for net, tx, ty in it.terminals()]
+        return [(net, x + tx, ty) for x, it in self.items for net, tx, ty in it.terminals()] + self.extra
 
 
 # ---- ROWS
@@ -320,11 +331,13 @@ ext_devices = [flat_devices('xext0'), flat_devices('xext1')]
 
 
 def ext_row(well, text, x1):
-    bulk = {'n': 'vss', 'p': 'vdd', 'g': 'xext0_gcp'}[well]
+    bulk = {'n': 'vss', 'p': 'vdd', 'g': 'xext0_gcp', 'i': 'xext0_gcn'}[well]
     row = Row(well, bulk)
+    row.x = ISO_X0 if well == 'i' else 0.0
     for col in (0, 1):
         if col:
-            row.new_segment(x1, 'xext1_gcp' if well == 'g' else bulk)
+            row.new_segment(x1 + (ISO_X0 if well == 'i' else 0),
+                            {'g': 'xext1_gcp', 'i': 'xext1_gcn'}.get(well, bulk))
         for token in text.split():
             row.add(make_item(token, ext_devices[col], well))
         if not col:
@@ -335,6 +348,18 @@ def ext_row(well, text, x1):
 
 col_x1 = snap(max(ext_row(w, t, 0)[1] for w, t in EXT_ROWS) + 6.0)
 rows = [ext_row(w, t, col_x1)[0] for w, t in EXT_ROWS]
+
+
+def iso_inner(part):
+    xl, xr = part[0][0], part[-1][0] + part[-1][1].width
+    assert xr - xl <= ISO_INNER[0] - 2.0, 'followers wider than their isolbox'
+    return snap((xl + xr - ISO_INNER[0]) / 2)
+
+
+# each isolbox's ring and buried layer to vdd, through its Metal1 ring's left side
+for row in rows:
+    if row.well == 'i':
+        row.extra = [('vdd', snap(iso_inner(part) - 0.54), 4.0) for part in row.parts()]
 first_pixel_row = len(rows)
 PIXEL_X0 = 4.5
 for r in (0, 1):
@@ -447,9 +472,12 @@ for k, row in enumerate(rows):
 
 y = 0.0
 for row in rows:
-    row.y0 = snap(y + 1.0)
+    iso = row.well == 'i'
+    row.y0 = snap(y + 1.0 + (ISO_RING + 0.62 + ISO_BELOW if iso else 0))
     row.track_y0 = snap(row.y0 + row.height + 1.2)
     row.top = snap(row.track_y0 + (row.ntracks - 1) * PITCH + 0.3)
+    if iso:
+        row.top = max(row.top, snap(row.y0 - ISO_BELOW + ISO_INNER[1] + ISO_RING + 0.3))
     y = row.top
 
 
@@ -473,7 +501,12 @@ for k, row in enumerate(rows):
         xl = part[0][0]
         xr = part[-1][0] + part[-1][1].width
         box('tgo', xl - 0.62, row.y0 - 0.62, xr + 0.62, row.y0 + row.height + 0.9)
-        if row.well != 'n':
+        if row.well == 'i':
+            ix, iy = iso_inner(part), snap(row.y0 - ISO_BELOW)
+            w, l = EXT['xiso']
+            cell = pcell('isolbox', w=fmt(w), l=fmt(l), cont_ring='O')
+            top.insert(pya.DCellInstArray(cell, pya.DTrans(pya.DTrans.R90, pya.DVector(ix + ISO_INNER[0], iy))))
+        if row.well in 'pg':
             box('nwell', xl - 0.62, row.y0 - 0.62, xr + 0.62, row.y0 + row.height + 0.62)
             run = []
             for x, it in part + [(0, Item('tap', ''))]:

@@ -56,7 +56,7 @@ sim` at the four corners after the L-phase floor change (F16); the whole-pair ro
 ## Drawn group
 
 `group` (cells/group.sp) is the 2x2 pixel group of rows 0 and 1 with both columns' `ext`, drawn
-by `layout/group.py` from the kit's PCells (nmosHV, pmosHV, cmim, ptap1, ntap1) and built by
+by `layout/group.py` from the kit's PCells (nmosHV, pmosHV, cmim, isolbox, ptap1, ntap1) and built by
 `make gds` into build/gds/group.gds. The photodiode is not drawn: it stays the bench model on
 the pd ports, as in every other bench, so the schematic holds no diode either.
 
@@ -64,21 +64,26 @@ the pd ports, as in every other bench, so the schematic holds no diode either.
 
 Devices sit in rows, NMOS rows on the substrate and PMOS rows each in one n-well (the selector
 followers xpf0 to xpf3 of each column in an n-well of their own at gcp), with taps at most 12 um
-apart. Each row has a channel above it: a Metal2 stub rises from every terminal to one Metal3
+apart. The max-selector followers xnf0 to xnf3 of each column sit in one row inside the column's
+isolbox (the kit's PCell, w=14u l=12u, turned by 90 degrees so that the four 8u/1u devices fit its
+11.9 x 9.9 um p-well). A ptap at the row's start ties that p-well to gcn, and the NWell ring with its
+buried layer is tied to vdd through the ring's Metal1. ThickGateOx stays inside the ring, because
+the ring's tap keeps only 0.24 um of NWell around it (NW.e1 asks 0.62 um under ThickGateOx). Each row has a channel above it: a Metal2 stub rises from every terminal to one Metal3
 track of its net, and nets that span rows meet on vertical Metal4 spines. The branch lines, vn
 and vp run vertically on Metal4, each branch line between two vss lines on the same metal. The capacitors sit on Metal5 and TopMetal1 over the rows.
 Column 1's ext is column 0's floorplan shifted to the right; the pixels sit above column 0's.
 
 | item | value |
 |---|---|
-| size | 152.5 x 210.7 um (32,126 um^2, signoff's group.area_um2) |
+| size | 152.5 x 224.4 um (34,212 um^2, signoff's group.area_um2) |
 | pixel pitch | 20.0 x 14.6 um (budget 20 x 24 um) |
-| devices | 348 MOS and 12 cmim as in the schematic, 32 dummies, 336 devices after netgen merges parallel ones |
+| devices | 348 MOS, 12 cmim and 2 isolbox as in the schematic, 32 dummies |
 | wiring | 5.05 pF in all (group.wiring_fF); pd00 12.7 fF, pd01 21.9 fF, S 12 fF; branch lines 109 to 150 fF (61 to 84 fF of it to vss); vn and vp 143 to 206 fF |
 | ports | the 50 ports of cells/group.sp, each labelled on its Metal3 track in the top cell |
 
 Wiring figures are each net's total extracted capacitance (to ground and to other nets) from
-`signoff extract signoff/group.toml group`; they are not yet in any bench.
+`signoff extract signoff/group.toml group`, taken on the layout before the isolboxes; they are
+not yet in any bench, and the extraction does not run on the present layout (see below).
 
 Matching, as drawn:
 - The four pixels are one tile repeated at the pitch, with the PD and S inputs side by side
@@ -97,9 +102,20 @@ pd01, which is also column 0's pdr, couples 7.3 fF to mod against under 0.5 fF o
 |---|---|---|
 | DRC, kit deck | `python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/group.gds --topcell=group --mp=2 --no_density` | no violation |
 | DRC | `signoff run signoff/group.toml --only drc` | PASS |
-| LVS (Magic, netgen) | `signoff run signoff/group.toml --only lvs` | PASS, circuits match uniquely (336 devices, 212 nets) |
-| extraction | `signoff run signoff/group.toml --only pex` | PASS, 5052 fF of wiring |
+| LVS | `signoff run signoff/group.toml --only lvs` | FAIL: signoff reads no isolbox device (see below) |
+| extraction | `signoff run signoff/group.toml --only pex` | ERROR: Magic extracts no isolbox |
 | group_flat_offset | no bench yet | pending (signoff/pending) |
+
+LVS and extraction stop at the isolbox. signoff takes a schematic with an isolbox to the kit's
+KLayout deck, but its own netlist reader has no isolbox device, so it refuses the schematic
+(`Xext0/xiso uses isolbox, which is neither a defined subcircuit nor a device of the kit`). The
+kit's deck, run alone (flat, net_only), finds both isolboxes (a = 168 p, p = 52 u) with S on the
+followers' body net, which its ptap joins to their sources (gcn), and Bn on the substrate. Its I
+terminal is a net of its own: the deck connects nBuLay only to that terminal and leaves the ring's
+N+ active out of the ntaps under Recog.diode, so no drawing gives I the vdd of the schematic.
+Magic, on the flattened GDS, puts each column's followers' body and source on one node apart
+from vss, and extracts no isolbox device, so the extraction needs the project's own netlist
+(`extracted` in signoff/group.toml).
 
 ## CPU time (one thread, this machine)
 

@@ -234,6 +234,13 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **A size that differed from the cells left no GDS and no error.** The script stopped with
   SystemExit, which KLayout's -r takes as a clean exit (status 0). It raises RuntimeError now,
   which fails make.
+- **NW.e1 around the isolbox** (kit DRC, 16 markers). The ThickGateOx cover first drawn over the
+  whole isolbox put the ring's N+ tap under thick oxide, where NWell must enclose it by 0.62 um;
+  the kit's ring keeps 0.24 um. ThickGateOx now stays inside the ring, over the followers' row.
+- **No LVS and no extraction of the group with its isolboxes.** signoff's netlist reader has no
+  isolbox device and refuses the schematic, and the kit's deck leaves the isolbox's nBuLay
+  terminal on a net of its own, where the schematic has vdd. Magic extracts no isolbox. Not mended:
+  both are outside the project.
 
 ## Logic and benches
 
