@@ -239,6 +239,13 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   -5.0 to -8.0 mV over the samples: between the reset level and a signal 163 mV under it, vmax
   follows PD with a gain of 1.026 and vmin with 0.985 (sample 1, column 0), so the CDS leaves a
   part of a flat field's drop as contrast. Not mended yet; the row is printed as missed.
+- **NW.e1 around the isolbox** (kit DRC, 16 markers). The ThickGateOx cover first drawn over the
+  whole isolbox put the ring's N+ tap under thick oxide, where NWell must enclose it by 0.62 um;
+  the kit's ring keeps 0.24 um. ThickGateOx now stays inside the ring, over the followers' row.
+- **No LVS and no extraction of the group with its isolboxes.** signoff's netlist reader has no
+  isolbox device and refuses the schematic, and the kit's deck leaves the isolbox's nBuLay
+  terminal on a net of its own, where the schematic has vdd. Magic extracts no isolbox. Not mended:
+  both are outside the project.
 
 ## Logic and benches
 
