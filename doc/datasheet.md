@@ -49,8 +49,9 @@ sim` at the four corners after the L-phase floor change (F16); the whole-pair ro
 | tsrc | LSB / INL / settling to 0.1 LSB | 2.4961 to 2.4976 mV / 3e-5 LSB / 0.12 us | tsrc |
 | ls_rst | to within 10 mV of VAB / VAB bump | 2.4 to 3.7 ns / 6.2 to 13.5 mV | ls_rst |
 | readout | Icarus bench checks / unknown outputs after reset | 0 failed / 0 | logic |
-| whole pair, I mode (tt) | VGA output at gain 1 linear (within 30 mV + 3%) up to | 1094 mV of intensity | whole3 I segment |
-| whole pair, I mode (tt) | vmin at the signal read against the lowest input, 1.3 / 1.0 V exposure | +335 / +102 mV (F16 misses) | whole3 I segment, signoff sim at tt, scene nodes at 74 fF |
+| whole pair, I mode (tt) | VGA output at gain 1 linear (within 30 mV + 3%) up to | 1347 mV of intensity | whole3 I segment, by hand, schematic |
+| whole pair, I mode (tt) | vmin at the signal read against the lowest input, 1.3 / 1.0 V exposure | +16.8 / +0.7 mV (F16 misses at 1.3 V: the L_sig kick takes that PD well under 0.3 V) | whole3 I segment, by hand, schematic |
+| whole pair, I mode (tt) | dark rows after bright ones, 100 / 50 mV of exposure | 104.2 / 51.5 mV at the pixel nodes, 94.1 / 39.9 mV read; no event (160 mV) | whole3 I segment, by hand, schematic |
 | whole pair, C mode (tt) | edge between rows 1 and 2 (pairing B), 100 mV intended | 102.0 / 101.6 mV at the pixels, fires in both columns | whole3 C segment, signoff sim at tt, scene nodes at 74 fF |
 
 ## Drawn group
@@ -166,21 +167,24 @@ other runs sharing the machine.
 ## Known limits of this cut
 
 1. I mode: in a held L phase vmin follows PD within 6 mV down to 0.3 V at every corner (l_floor;
-   at 0.2 V within 19 mV), but the whole-pair I segment has not been rerun since, and the L_sig
-   read kicks PD down by about 130 mV without a matching kick in the W_ref read, so a dark row
-   reads about 130 mV of intensity.
-2. The test path reads about 30 mV less contrast than the test source applies (seq at tt), and
+   at 0.2 V within 19 mV). Both I-mode reads are L phases, so the read kicks are common and leave
+   a gain error of about +5% (tt). The L_sig kick takes a pixel exposed to 0.3 V well under it,
+   where vmin reads 16.8 mV high (whole3 I segment, tt).
+2. T mode: the column's threshold reads about 13 mV above the programmed 40 mV in the whole pair
+   (whole3 T segment, tt), while the VGA alone reads 40.0 mV (trim bench); the +-46 mV steps do
+   not fire untrimmed. Cause partly found (doc/failures.md).
+3. The test path reads about 30 mV less contrast than the test source applies (seq at tt), and
    the first test slot after priming trips at once; the sequencer's trip codes are not yet
    meaningful.
-3. The whole pair costs 40 to 75 CPU-s per simulated us; whole_c and offset run outside CI.
-4. At ff_cold the trim steps shrink toward the lowest taps (3.058 to 3.116 mV); the rows are met.
-5. Comparator kick-back: at the strobe the VGA outputs' common mode jumps by about 0.86 V and
+4. The whole pair costs 25 to 75 CPU-s per simulated us; whole_c and offset run outside CI.
+5. At ff_cold the trim steps shrink toward the lowest taps (3.058 to 3.116 mV); the rows are met.
+6. Comparator kick-back: at the strobe the VGA outputs' common mode jumps by about 0.86 V and
    their difference moves by about 20 mV for over 200 ns; the benches read the VGA output at the
    end of W_ref.
-6. Pixel-pair offsets (NMOS pair against PMOS pair) are pixel offsets that the column trim cannot
+7. Pixel-pair offsets (NMOS pair against PMOS pair) are pixel offsets that the column trim cannot
    see (architecture, known limit 1). On the extracted group a flat field 163 mV under reset reads
    up to 13.38 mV at 3 sigma (ff_cold), over the stretch row's 10 mV; the other corners meet it.
-7. The PD/S kick balance holds for the bench photodiode's 28 fF; about 0.19 mV of T-mode error
+8. The PD/S kick balance holds for the bench photodiode's 28 fF; about 0.19 mV of T-mode error
    per fF of photodiode capacitance (design review Q3, by hand).
-8. A still pixel reads 1.55 mV in T mode at ff_cold (kick, limit 1.5): the W reads' near-tie
+9. A still pixel reads 1.55 mV in T mode at ff_cold (kick, limit 1.5): the W reads' near-tie
    offset (+1.26 mV between the signal and reference reads) is no longer offset by the L reads.

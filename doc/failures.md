@@ -247,6 +247,21 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   terminal on a net of its own, where the schematic has vdd. Magic extracts no isolbox. Not mended:
   both are outside the project.
 
+- **T mode: the column's threshold reads about 13 mV high** (whole3 T segment, tt, schematic,
+  by hand, the extractor before its L-phase change). The extractor's own difference is right
+  ((vmax - vmin) at the signal less at the reference: 102.2, 46.7, 46.8 and 34.3 mV for 99.2,
+  44.6, 46.6 and 34.3 mV at the pixel nodes), but the VGA output at the strobe sits 10.7 to 13.3
+  mV (input-referred, gain 4) below 4 x that difference less the 160 mV of threshold, so the
+  +-46 mV steps do not fire. Per read, the L_ref step of the output is 8 to 11 mV low and the
+  W_ref step 31 to 53 mV low (output). The trim bench (the VGA alone, vmax and vmin static)
+  reads the threshold at 40.0 mV. Replaying the recorded vmax, vmin and the VGA controls of the
+  same run onto both columns' VGA, thref and comparator (ideal sources) gives about 7 mV of the
+  13: during W_ref the summing nodes' common mode rises 17.7 mV and the floating side-B plate
+  (bb, on xb) follows by 8.8 mV where its twin (bbd, on xa) follows by 13.7 mV, which leaves a
+  differential charge. Delaying the replayed vmax and vmin by 10 ns against the controls made
+  the error larger (strobe 9: -235 mV against -190 mV, -159 expected), so the extractor's
+  outputs moving while the sampling switches open is not the whole cause. Open.
+
 ## Logic and benches
 
 - **d_cosim ran the readout at twice the clock.** An adc_bridge with separate low and high
