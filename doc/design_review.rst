@@ -114,8 +114,9 @@ outside CI for its CPU time.
      - The I-mode write through the NMOS pair cannot follow PD below about 0.9 V.
      - blocks a row
      - I-mode order: L_sig reads PD through the PMOS inputs, reset, write the reset level, W_ref.
-     - ``whole3`` I segment at 0.3, 0.7, 1.0 and 1.3 V of exposure (by hand; open, see pending);
-       ``l_floor`` at the four corners: vmin - PD +2.7 to +5.8 mV at PD 0.3 V
+     - ``whole3`` I segment at 0.3, 0.7, 1.0 and 1.3 V of exposure (by hand, tt: vmin +16.8 mV at
+       1.3 V, where the L_sig kick takes PD about 120 mV under 0.3 V; +0.7 mV at 1.0 V; open, see
+       pending); ``l_floor`` at the four corners: vmin - PD +2.7 to +5.8 mV at PD 0.3 V
    * - F17
      - The write pedestal makes brightening and darkening thresholds differ by 2|eps|.
      - degrades margin
@@ -240,7 +241,7 @@ outside CI for its CPU time.
      - blocks a row as scored
      - Events judged at every exposure; F16 judged on vmin against the lowest input (10 mV); the
        output's linear range at gain 1 printed.
-     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stays 335 and 102 mV above PD at 1.3 and 1.0 V (F16; signoff sim whole3 at tt, schematic, scene nodes at 74 fF; the CI run before: 248 and 54 mV); ``l_floor`` (benches/long.toml) measures the floor: vmin - PD +2.7 to +5.8 mV at PD 0.3 V at the four corners since the L-phase change (max selector's followers in an isolated p-well, schematic), whole3 not rerun since; cause and fix in doc/failures.md
+     - ``whole3`` I segment (CI): open: at tt the events are right at 0.3, 0.7, 1.0 and 1.3 V, but vmin stayed 335 and 102 mV above PD at 1.3 and 1.0 V before the L-phase change and reads +16.8 and +0.7 mV since (F16; whole3 I segment by hand at tt, schematic); ``l_floor`` (benches/long.toml) measures the floor: vmin - PD +2.7 to +5.8 mV at PD 0.3 V at the four corners since the L-phase change (max selector's followers in an isolated p-well, schematic); cause and fix in doc/failures.md
    * - L8
      - C mode read only fixed pairs: an edge between rows 1 and 2 never fired.
      - blocks C-mode coverage
@@ -383,4 +384,21 @@ outside CI for its CPU time.
      - degrades margin
      - Unchanged; the 5-tick L_sig and the 8-tick write set it.
      - by calculation (Q5)
+   * - W6
+     - T mode in the whole pair (whole3 T segment, tt): the column's threshold reads about 13 mV
+       high, so +-46 mV steps do not fire untrimmed, while the extractor reads them right and the
+       VGA alone (trim bench) reads 40.0 mV.
+     - blocks a row (main_tt, main_all)
+     - Open. A replay of the recorded controls and extractor outputs onto the VGA gives about
+       7 mV of it: the summing nodes' common mode moves at the W_ref and L_ref steps and the
+       floating side-B plate follows it less than its twin (doc/failures.md).
+     - ``whole3`` T segment (CI); ``offset`` (outside CI) for the C-mode normal path
+   * - W7
+     - F16's fix puts the L-phase max-selector followers in an isolated p-well (one isolbox a
+       column); signoff reads no isolbox in the group's schematic and Magic extracts none, so the
+       drawn group's LVS, extraction, flat bench and planted fault cannot be judged.
+     - blocks the drawn group's rows
+     - Listed with 'tool:' reasons in signoff/pending; the project's own extracted netlist is the
+       way named by signoff for pex, not yet built.
+     - ``signoff run signoff/group.toml``: DRC met; LVS, pex, spec and faults open
 
