@@ -37,7 +37,7 @@ sign-off.
 | vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 89.7 / 83.2 | 89.8 / 83.2 | 89.8 / 83.0 | 89.7 / 83.3 | met |
 | bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
-| main_tt (wrong outcomes, whole3) | 0 | by hand on this tree (tt, schematic): I segment 1 (vmin 16.8 mV above the lowest input at 1.3 V of exposure), C segment 0; T segment on the extractor before its L-phase change: 2 (the column's threshold reads about 13 mV high) | | | | unmet: pending |
+| main_tt (wrong outcomes, whole3) | 0 | by hand on this tree (tt, schematic): I segment 1 (vmin 16.8 mV above the lowest input at 1.3 V of exposure), C segment 0, T segment 2 (the column's threshold reads about 13 mV high; 30 CPU-s per simulated us) | | | | unmet: pending |
 | seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
 | main_all, settle_c, power | | whole_c outside CI | | | | pending |
 | offset_untrim, thr_err_trim_tr | | offset bench outside CI | | | | pending |
