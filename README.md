@@ -31,13 +31,13 @@ sign-off.
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.866 / 24.868 | -24.825 / 24.809 | -24.856 / 24.850 | -24.668 / 24.733 | met |
-| trim_step (mV) | <= 3.2 | 3.1128 | 3.1162 | 3.1126 | 3.1062 | met |
-| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.83 / -0.38 / -0.27 / -0.17 | -0.65 / -0.48 / -0.38 / -0.20 | -0.27 / -0.22 / -0.22 / -0.16 | -1.63 / -0.58 / -0.28 / -0.15 | met |
+| trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.866 / 24.870 | -24.826 / 24.811 | -24.858 / 24.851 | -24.661 / 24.727 | met |
+| trim_step (mV) | <= 3.2 | 3.1131 | 3.1163 | 3.1126 | 3.1064 | met |
+| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.91 / -0.39 / -0.28 / -0.17 | -0.68 / -0.48 / -0.38 / -0.21 | -0.31 / -0.23 / -0.21 / -0.16 | -1.76 / -0.60 / -0.29 / -0.16 | met |
 | vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 89.7 / 83.2 | 89.8 / 83.2 | 89.8 / 83.0 | 89.7 / 83.3 | met |
 | bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
-| main_tt (wrong outcomes, whole3) | 0 | by hand on this tree (tt, schematic): I segment 1 (vmin 16.8 mV above the lowest input at 1.3 V of exposure), C segment 0, T segment 2 (the column's threshold reads about 13 mV high; 30 CPU-s per simulated us) | | | | unmet: pending |
+| main_tt (wrong outcomes, whole3) | 0 | 3: I segment 1 (vmin 16.8 mV above the lowest input at 1.3 V of exposure, by hand), T segment 2 (the column's threshold reads about 13 mV high, by hand), C segment 0; 26 to 28 CPU-s per simulated us | | | | unmet: pending |
 | seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
 | main_all, settle_c, power | | whole_c outside CI | | | | pending |
 | offset_untrim, thr_err_trim_tr | | offset bench outside CI | | | | pending |
@@ -46,18 +46,18 @@ sign-off.
 
 | project row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| extractor tie error W, k = 2 / 4 (mV) | within +-2 | -0.30 / -0.04 | -0.37 / -0.12 | -0.25 / 0.23 | -0.27 / -0.20 | met |
-| extractor tie error L, k = 2 / 4 (mV) | within +-2 | -0.06 / 0.58 | 0.02 / 1.09 | -0.10 / 0.52 | -0.07 / -0.07 | met |
-| extractor settling W / L to 0.5 mV (us) | 4-tick phases | 0.76 / 0.88 | 0.77 / 0.98 | 0.62 / 0.81 | 0.74 / 0.89 | met |
-| write pedestal eps (mV) | within +-1.5 | 0.73 | 1.39 | -1.32 | 1.04 | met |
-| still pixel in T mode with the read kicks (mV) | within +-1.5 | 0.29 | 0.56 | 0.97 | 1.06 | met |
+| extractor tie error W, k = 2 / 4 (mV) | within +-2 | -0.17 / -0.08 | -0.42 / -0.34 | -0.22 / 0.33 | -0.03 / -0.18 | met |
+| extractor tie error L, k = 2 / 4 (mV) | within +-2 | 0.30 / 0.69 | 0.30 / 0.99 | 0.32 / 0.97 | 0.04 / -0.79 | met |
+| extractor settling W / L to 0.5 mV (us, signoff sim by hand) | 4-tick phases | 0.81 / 0.97 | 0.82 / 0.97 | 0.64 / 0.82 | 0.78 / 0.98 | met |
+| write pedestal eps (mV) | within +-1.5 | 0.80 | 1.35 | -1.30 | 0.89 | met |
+| still pixel in T mode with the read kicks (mV) | within +-1.5 | 0.52 | 0.34 | 0.84 | 1.55 | unmet at ff_cold: pending |
 | S droop over 1.25 ms, neighbours at the clamp (mV) | <= 2 | 0.02 | 0.12 | 0.05 | 0.06 | met |
 | PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 253 | 237 | 239 | 269 | met |
 | RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
 | comparator decision, 1 mV (ns) | <= 50 | 2.6 | 3.6 | 3.2 | 2.0 | met |
 | test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
 | bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
-| group_flat_offset, extracted group, 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
+| group_flat_offset, extracted group before the isolboxes (not extractable since, pending), 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
 
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
