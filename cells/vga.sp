@@ -1,10 +1,3 @@
-* vga: bottom-plate switched-capacitor CDS amplifier around ota, gain 1/2/4/8, with threshold
-* and trim charge. Bectra event generator. sg13_hv devices, 3.0-3.6 V, 0-85 C.
-*
-* Ports (doc/interfaces.md):
-*   vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b
-*   vthr vtlo vtrim vmid vbn vbp vdd vss
-*
 * Unit cap: one drawn cap_cmim w = l = 4.03 um: 1.5 fF/um^2 * 16.24 um^2 + 0.04 fF/um * 16.12 um
 * = 25.0 fF. Every cap is a whole number of units, each unit its own instance.
 *   Cf = 1 unit per side. Cs = 1/2/4/8 units per side for g<1:0> = 00/01/10/11, built from

@@ -313,6 +313,10 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
   only, which signoff refused as met by its sign alone. The figure is the magnitude of the worst
   read.
 
+- **The planted bias fault stopped applying** (clean-clone CI of 5b5f8da: 'patch exited with 1').
+  Its patch held the bias cell's old line numbers and comments, which the comment pass changed.
+  Fix: the patch is regenerated against the present cell; CI caught it as a failed check.
+
 ## Simulation cost of the whole pair
 
 Measured on 10 us of the whole3 C scene at tt (schematic, one thread, landed readout), unless
