@@ -83,6 +83,7 @@ VDD_CTRL = ["phw", "phl", "wr", "tseln", "tselp", "az", "ca", "cb", "thp", "clk"
             "c0", "c1", "c2", "c3", "c4", "half", "en",
             "thr0", "thr1", "thr2", "thr3", "ta0", "ta1", "ta2", "ta3", "tb0", "tb1", "tb2", "tb3",
             "tena", "tenb"]
+LATE_RISE = ["clk"]      # rises on the strobe tick's falling edge
 VDD_SINGLE = ["sp0", "sp1", "sp2", "sp3", "mod"]         # no complement in use
 VDDL_CTRL = ["rst0", "rst1", "rst2", "rst3", "rst_ab"]
 PDS = ["pd00", "pd10", "pd20", "pd30", "pd01", "pd11", "pd21", "pd31"]
@@ -98,16 +99,19 @@ def bit(v, i):
     return (v >> i) & 1
 
 
-def slot_ticks(kind, code, trim):
-    """Control levels (0/1) of each tick of a C or test slot, as rtl/readout.sv drives them."""
+def slot_ticks(kind, code, trim, phase=None, trim_b=0):
+    """Control levels (0/1) of each tick of a C or test slot, as rtl/readout.sv drives them;
+    `phase` ticks for every W and L phase in place of the readout's (a long-phase slot)."""
     ph = scenes.TIMING.ph
-    w_sig = 1 + ph["N_W"]                     # phase ends (exclusive), from the sel tick
-    l_sig = w_sig + ph["N_L"]
+    n_w = phase or ph["N_W"]
+    n_l = phase or ph["N_L"]
+    w_sig = 1 + n_w                           # phase ends (exclusive), from the sel tick
+    l_sig = w_sig + n_l
     reset = l_sig + ph["N_RST"]
-    l_ref = reset + ph["N_L"]
-    w_ref = l_ref + ph["N_W"]
+    l_ref = reset + n_l
+    w_ref = l_ref + n_w
     out = []
-    for t in range(SLOT):
+    for t in range(w_ref + ph["N_STB"]):
         sel, wsig, lsig = t == 0, 1 <= t < w_sig, w_sig <= t < l_sig
         r1, lref, wref, strobe = t == l_sig, reset <= t < l_ref, l_ref <= t < w_ref, t == w_ref
         test = kind == "test"
@@ -122,19 +126,21 @@ def slot_ticks(kind, code, trim):
              "rst_ab": 1, "half": 0, "en": test}
         for i in range(5):
             s[f"c{i}"] = test and (sel or wsig or lsig) and bit(code, i)
-        s.update(static(trim))
+        s.update(static(trim, trim_b))
         out.append({k: int(bool(v)) for k, v in s.items()})
     return out
 
 
-def static(level):
-    """Static pins: gain, threshold code, column 0's trim word at `level`, column 1 at level 0."""
+def static(level, level_b=0):
+    """Static pins: gain, threshold code, column 0's trim word at `level`, column 1's at
+    `level_b`."""
     en, code = thresh.trim_pins(level)
-    s = {"g1": GAIN_BITS[0], "g0": GAIN_BITS[1], "tena": en, "tenb": 0}
+    en_b, code_b = thresh.trim_pins(level_b)
+    s = {"g1": GAIN_BITS[0], "g0": GAIN_BITS[1], "tena": en, "tenb": en_b}
     for i in range(4):
         s[f"thr{i}"] = bit(THR_CODE, i)
         s[f"ta{i}"] = bit(code, i)
-        s[f"tb{i}"] = 0
+        s[f"tb{i}"] = bit(code_b, i)
     return s
 
 
@@ -190,17 +196,26 @@ def pwl(points):
     return "\n+ ".join(out)
 
 
-def wave(ticks, name, hi):
-    """PWL points of one control: level changes at tick boundaries with EDGE ramps."""
+def wave(ticks, name, hi, late=None):
+    """PWL points of one control: level changes at tick boundaries with EDGE ramps.  A change to
+    level `late` comes half a tick later (the comparator clock rises on the strobe tick's
+    falling edge, as in rtl/readout.sv)."""
     lv = {0: "0", 1: f"{{{hi}}}"}
     pts = [(0.0, lv[ticks[0][name]])]
     prev = ticks[0][name]
     for n, s in enumerate(ticks[1:], 1):
         if s[name] != prev:
-            t = n * TICK
+            t = n * TICK + (TICK / 2 if s[name] == late else 0.0)
             pts += [(t, lv[prev]), (t + EDGE, lv[s[name]])]
             prev = s[name]
     return pts
+
+
+def late_level(name, inverted=False):
+    """The level whose change is late for control `name` (see wave), or None."""
+    if name not in LATE_RISE:
+        return None
+    return 0 if inverted else 1
 
 
 def deck(title, items, table):
@@ -217,10 +232,10 @@ def deck(title, items, table):
              f".include {ROOT}/benches/lib/offset_column.sp",
              "* controls at vdd levels through 1 kOhm, 2 ns edges (X and its complement X_b)"]
     for n in VDD_CTRL:
-        lines.append(f"Vc_{n} {n}_s 0 pwl({pwl(wave(ticks, n, 'vdd'))})")
+        lines.append(f"Vc_{n} {n}_s 0 pwl({pwl(wave(ticks, n, 'vdd', late_level(n)))})")
         lines.append(f"Rc_{n} {n}_s {n} 1k")
         inv = [{n: 1 - s[n]} for s in ticks]
-        lines.append(f"Vc_{n}_b {n}_bs 0 pwl({pwl(wave(inv, n, 'vdd'))})")
+        lines.append(f"Vc_{n}_b {n}_bs 0 pwl({pwl(wave(inv, n, 'vdd', late_level(n, True)))})")
         lines.append(f"Rc_{n}_b {n}_bs {n}_b 1k")
     for n in VDD_SINGLE:
         lines.append(f"Vc_{n} {n}_s 0 pwl({pwl(wave(ticks, n, 'vdd'))})")

@@ -30,7 +30,7 @@ sys.path.insert(0, os.path.join(HERE, "post"))
 import scenes  # noqa: E402
 import score  # noqa: E402
 
-LIB = ["pair_bench.sp", "readout_cosim.sp", "photodiode.sp", "neighbours.sp", "rows124.sp",
+LIB = ["pair_bench.sp", "pair_array.sp", "readout_cosim.sp", "photodiode.sp", "neighbours.sp", "rows124.sp",
        "scene_save.inc", "scene_table.ctl"]
 
 # extra measures of a segment (nutmeg lines after the run), keyed by segment name

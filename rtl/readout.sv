@@ -301,6 +301,7 @@ module readout (
   // ---- outputs, decoded from the next state and registered
   ph_t        nph;
   logic       act, pix, sig, w_on, l_on, rs_on, az_run;
+  logic       stb, stb_half;
   logic [3:0] rows, rrows;
   always_comb begin
     act = (n_st == S_RUN);
@@ -334,7 +335,7 @@ module readout (
       gcnt <= '0; fstart <= 1'b0; pe <= 2'b00;
       rst <= '0; rst_ab <= 1'b0; sp <= '0; seln <= '0; selp <= '0; mod <= 1'b0;
       phw <= 1'b0; phl <= 1'b0; wr <= 1'b0; tseln <= 1'b0; tselp <= 1'b0;
-      ca <= 1'b0; cb <= 1'b0; az <= 1'b0; thp <= 1'b0; clk_cmp <= 1'b0;
+      ca <= 1'b0; cb <= 1'b0; az <= 1'b0; thp <= 1'b0; stb <= 1'b0;
       code <= '0; half <= 1'b0; tsrc_en <= 1'b0;
     end else begin
       st <= n_st; m <= n_m; tick <= n_tick; row <= n_row; pb <= n_pb; prime <= n_prime;
@@ -361,7 +362,7 @@ module readout (
       cb <= l_on;
       az <= az_run || ((n_st == S_PRIME) && !n_tick[0]);
       thp <= (nph == P_WREF) || ((n_m == M_I) && (nph == P_LREF)) || (nph == P_STROBE);
-      clk_cmp <= (nph == P_STROBE);
+      stb <= (nph == P_STROBE);
       pe[0] <= act && (nph != P_RSTPD) && (!pix || rows[0] || rows[2]);
       pe[1] <= act && (nph != P_RSTPD) && pix && (rows[1] || rows[3]);
 
@@ -373,5 +374,13 @@ module readout (
       tsrc_en <= (act || n_st == S_PRIME) && !pix;
     end
   end
+
+  // strobe on the second half of the strobe tick: ca (cb in I) opened on its rising edge, and
+  // the comparator resets on the edge that ends it, with the other controls
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) stb_half <= 1'b0;
+    else stb_half <= stb;
+  end
+  assign clk_cmp = stb & stb_half;
 
 endmodule

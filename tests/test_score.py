@@ -17,7 +17,8 @@ def table(reads):
     of the first row).
     In a 5 us slot: az rises at 1 us, cb rises at 1.5 us and falls at 2 us (end of the signal
     read: the nodes take their reference value from here), az falls at 2.25 us, the strobe
-    rises at 3 us for one tick, and the event outputs follow from 3.25 to 3.5 us.
+    rises at 3.125 us (the middle of the strobe tick) until 3.25 us, and the event outputs
+    follow from 3.25 to 3.5 us.
     Nodes not given sit at 1.6 V."""
     names = ["time", "clk", "az", "cb", "masked", "ev0", "ev1", "evr0", "evr1", "vo0", "vo1",
              "vmin0", "vmin1"] + NODES
@@ -31,7 +32,8 @@ def table(reads):
                                         (1.501e-6, LO, HI, HI, 1, 0), (1.999e-6, LO, HI, HI, 1, 0),
                                         (2.001e-6, LO, HI, LO, 2, 0), (2.249e-6, LO, HI, LO, 2, 0),
                                         (2.251e-6, LO, LO, LO, 2, 0), (2.999e-6, LO, LO, LO, 2, 0),
-                                        (3.001e-6, HI, LO, LO, 2, 0), (3.249e-6, HI, LO, LO, 2, 0),
+                                        (3.124e-6, LO, LO, LO, 2, 0), (3.126e-6, HI, LO, LO, 2, 0),
+                                        (3.249e-6, HI, LO, LO, 2, 0),
                                         (3.251e-6, LO, LO, LO, 2, 1), (3.499e-6, LO, LO, LO, 2, 1),
                                         (3.501e-6, LO, LO, LO, 2, 0), (4.9e-6, LO, LO, LO, 2, 0)]:
             vals = {"time": base + dt, "clk": clk, "az": az, "cb": cb,

@@ -1,4 +1,5 @@
 """Tests of the threshold extraction and the tester's trim (benches/post/thresh.py)."""
+import math
 import os
 import sys
 
@@ -207,3 +208,46 @@ def test_missing_or_garbled_table_fails(tmp_path):
         read_table(str(bad))
     with pytest.raises(ScoreError):
         read_table(str(tmp_path / "none.txt"))
+
+
+# ---- the kick window and the worst of several figures -----------------------------------
+def kick_wave(step, at_ns=2.0):
+    # 1 ns grid; flat at 10 mV, a step of `step` at at_ns after the clock (t = 0), decaying back
+    t = [i * 1e-9 for i in range(-10, 101)]
+    x = [10e-3 + (step * math.exp(-(ti - at_ns * 1e-9) / 5e-9) if ti >= at_ns * 1e-9 else 0.0)
+         for ti in t]
+    return t, x
+
+
+def test_window_move_known_answer():
+    t, x = kick_wave(+55e-3)
+    assert thresh.window_move(t, x, -5e-9, 0.0, 20e-9) == pytest.approx(55e-3, rel=1e-6)
+    t, x = kick_wave(-3e-3)
+    assert thresh.window_move(t, x, -5e-9, 0.0, 20e-9) == pytest.approx(-3e-3, rel=1e-6)
+
+
+def test_window_move_ignores_what_is_outside():
+    # the step comes after the window: nothing moved inside it
+    t, x = kick_wave(+55e-3, at_ns=30.0)
+    assert thresh.window_move(t, x, -5e-9, 0.0, 20e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_window_move_bad_input():
+    t, x = kick_wave(1e-3)
+    with pytest.raises(ScoreError):
+        thresh.window_move(t, x, -5e-9, 20e-9, 0.0)
+    with pytest.raises(ScoreError):
+        thresh.window_move(t, x, -5e-9, 0.0, 1e-6)          # past the table
+    x[15] = float("nan")
+    with pytest.raises(ScoreError):
+        thresh.window_move(t, x, -5e-9, 0.0, 20e-9)
+
+
+def test_worst_in_both_orders():
+    assert thresh.worst({"a": 0.2, "b": -0.7}) == ("b", -0.7)
+    assert thresh.worst({"b": -0.7, "a": 0.2}) == ("b", -0.7)
+    assert thresh.worst({"a": 0.9, "b": -0.7}) == ("a", 0.9)
+    k, v = thresh.worst({"a": 0.9, "b": float("nan")})
+    assert k == "b" and v != v
+    with pytest.raises(ScoreError):
+        thresh.worst({})

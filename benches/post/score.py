@@ -33,7 +33,7 @@ raises an error (exit 2): a check that can't run is no pass.
 import sys
 
 LOGIC_HIGH = 0.6   # logic vectors are 1.2 V levels; half of vddl
-EV_DELAY = 375e-9  # strobe rise to the middle of the readout's one-tick event outputs (4 MHz)
+EV_DELAY = 250e-9  # strobe rise (mid strobe tick) to the middle of the one-tick event outputs
 VMIN_MV = 10.0     # I mode: vmin against the lowest input at the signal read (F16)
 LIN_MV = 30.0      # I mode: VGA output within 30 mV + 3% of gain * (intensity - threshold)
 LIN_PCT = 3.0

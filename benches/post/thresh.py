@@ -201,3 +201,28 @@ def tester_level(t_est, dt_level, target=40e-3, step=TRIM_STEP):
         raise ThreshError("trim direction unknown")
     s = step if dt_level > 0 else -step
     return min(max(math.floor((target - t_est) / s + 0.5), -TRIM_LEVELS), TRIM_LEVELS)
+
+
+def window_move(t, x, t_ref, t0, t1):
+    """Largest |x(t) - x(t_ref)| over t0 <= t <= t1, signed (the comparator's kick on the VGA
+    output: t_ref just before the clock, t0..t1 the decision)."""
+    if not t0 < t1:
+        raise ThreshError(f"empty window {t0:g}..{t1:g}")
+    ref = at(t, x, t_ref)
+    vals = [at(t, x, t0), at(t, x, t1)]
+    vals += [v for tt, v in zip(t, x) if t0 < tt < t1]
+    worst = max(vals, key=lambda v: abs(v - ref))
+    if not all(math.isfinite(v) for v in vals):
+        raise ThreshError("a value in the window is not a number")
+    return worst - ref
+
+
+def worst(named):
+    """(name, value) of the largest magnitude in {name: value}; one NaN makes it NaN."""
+    if not named:
+        raise ThreshError("nothing to pick from")
+    for k, v in named.items():
+        if not math.isfinite(v):
+            return k, v
+    k = max(named, key=lambda n: abs(named[n]))
+    return k, named[k]

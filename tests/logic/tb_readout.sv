@@ -191,7 +191,8 @@ module tb_readout;
     expect_bits("cb", cb, ph == "L" || ph == "l");
     expect_bits("az", az, ph == "W" || ph == "L" || tail);
     expect_bits("thp", thp, ph == "w" || ph == "K" || (ph == "l" && cm == M_I));
-    expect_bits("clk_cmp", clk_cmp, ph == "K");
+    // clk_cmp rises in the middle of the strobe tick and falls at its end (checked below)
+    expect_bits("clk_cmp", clk_cmp, 0);
     expect_bits("pe", pe, (ph == "Q") ? 2'b00 : !pix ? 2'b01 : {rows[1] | rows[3], rows[0] | rows[2]});
     expect_bits("tseln", tseln, !pix && (ph == "W" || ph == "w"));
     expect_bits("tselp", tselp, !pix && (ph == "L" || ph == "l"));
@@ -236,6 +237,22 @@ module tb_readout;
     if (nr > max_rise) max_rise = nr;
     rst_prev = rst;
   endtask
+
+  // ---- comparator clock: the second half of the strobe tick, with ca and cb already open
+  realtime t_clk_rise = 0.0;
+  int      n_clk_cmp = 0;
+  always @(posedge clk) t_clk_rise = $realtime;
+  always @(posedge clk_cmp) begin
+    string s;
+    s = seq_of(cm);
+    n_clk_cmp++;
+    if (!(ks == K_SLOT && s[t] == "K")) fail("clk_cmp rises outside a strobe tick");
+    if ($realtime - t_clk_rise != TICK / 2)
+      fail($sformatf("clk_cmp rises %0.0f ns into its tick", $realtime - t_clk_rise));
+    if (ca || cb) fail("clk_cmp rises with a sampling switch closed");
+  end
+  always @(negedge clk_cmp)
+    if ($realtime != t_clk_rise) fail("clk_cmp falls off the tick's rising edge");
 
   // ---- event outputs, one tick after the strobe
   logic       ev_pending = 1'b0, pend_masked;
@@ -497,6 +514,8 @@ module tb_readout;
 
     $display("# checked: %0d ticks, %0d strobes, %0d entries with priming, %0d C pair reads, %0d reference reads, %0d ramps",
              n_ticks, n_strobes, n_bursts, n_cpairs, n_refs, n_ramps);
+    if (n_clk_cmp != n_strobes)
+      fail($sformatf("%0d comparator clocks for %0d strobes", n_clk_cmp, n_strobes));
     $display("# RST lines rising on one edge: at most %0d", max_rise);
     $display("failures = %0d", failures);
     $display("unknown_after_reset = %0d", unknown_after_reset);
