@@ -164,7 +164,7 @@ Rlo0 vlo 0 2k
 Rhi0 vhi vdd 2k
 %s
 xdut vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b vthr vtlo vtrima vmid vbn vbp vdd 0 vga
-xcmp outp outn clk clkb q qb vdd 0 comp
+xcmp outp outn clk clkb q qb vbp vdd 0 comp
 * ls_dn stand-in: hv inverter on vddl
 XMli y q vddl vddl sg13_hv_pmos w=1u l=0.4u
 XMln y q 0 0 sg13_hv_nmos w=0.5u l=0.45u

@@ -42,14 +42,14 @@ Ltfa tp xt.xa 1Meg
 Ltfb tn xt.xb 1Meg
 Rtf1 xt.bb 0 1G noisy=0
 Rtf2 xt.bbd 0 1G noisy=0
-xct tp tn lo hi ctq ctqb vdd 0 comp
+xct tp tn lo hi ctq ctqb vbp vdd 0 comp
 * 2. auto-zero configuration (end of L_sig): az hi, ca lo, cb hi, thp lo, gain 4
 xa vmax vmin ap an hi lo lo hi hi lo lo hi lo hi hi lo vthr vtlo vtrima vmid vbn vbp vdd 0 vga
 Bsa sa 0 v = v(vbn) + 5*(0.5*(v(ap)+v(an)) - v(xa.cmref))
 Lsa sa xa.xota.vcm 1Meg
 Raf1 xa.ba 0 1G noisy=0
 Raf2 xa.bad 0 1G noisy=0
-xca ap an lo hi caq caqb vdd 0 comp
+xca ap an lo hi caq caqb vbp vdd 0 comp
 * rppd check: one unit alone (2.7 kohm: 4kTR = 6.7 nV/rtHz)
 Xrc nrc 0 0 rppd w=0.5u l=5u
 Irc 0 nrc dc 0 ac 0

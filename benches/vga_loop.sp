@@ -108,7 +108,7 @@ Cxb xb 0 10f
 * comparator load (reset state)
 Rclk clk 0 2k
 Rclkb clkb vdd 2k
-xcmp outp outn clk clkb q qb vdd 0 comp
+xcmp outp outn clk clkb q qb vbp vdd 0 comp
 .save all
 .control
 set num_threads=1

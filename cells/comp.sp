@@ -1,12 +1,26 @@
-.subckt comp inp inn clk clkb q qb vdd vss
+.subckt comp inp inn clk clkb q qb vbp vdd vss
+* ---- PREAMPLIFIER
+* tail: three vbp units, 1.5 uA, always on
+XMpt1 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
+XMpt2 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
+XMpt3 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
+* input pair: ap follows inp; 12 um^2 each for offset
+XMp1 an inp pt pt sg13_hv_pmos w=8u l=1.5u
+XMp2 ap inn pt pt sg13_hv_pmos w=8u l=1.5u
+* loads: diodes in strong inversion, with a cross-coupled pair of 0.6x their W/L that takes
+* back part of their differential conductance: gain ~13, ~40 ns (a plain diode load gave 5.5,
+* too little against the latch's offset); common-mode impedance ~1/(2 gm)
+XMl1 an an vss vss sg13_hv_nmos w=0.3u l=8u
+XMl2 ap ap vss vss sg13_hv_nmos w=0.3u l=8u
+XMx1 an ap vss vss sg13_hv_nmos w=0.3u l=13u
+XMx2 ap an vss vss sg13_hv_nmos w=0.3u l=13u
+
 * ---- STRONGARM LATCH
 * tail: ~0.3 V pair overdrive at evaluation
 XMt  tl clkb vdd vdd sg13_hv_pmos w=6u l=0.4u
-* input pair: PMOS for the VGA's ~1.15 V common mode, ~40 fF Cgs on each VGA output
-* 24 um^2 each: 12 um^2 with minimum latch devices gave an offset sigma of ~5.6 mV over
-* 9 mismatch samples, too close to the 6 mV budget.
-XM1  d1 inp tl tl sg13_hv_pmos w=12u l=2u
-XM2  d2 inn tl tl sg13_hv_pmos w=12u l=2u
+* input pair: small, its Cgs carries the tail's step onto the preamplifier's outputs
+XM1  d1 ap tl tl sg13_hv_pmos w=1u l=0.5u
+XM2  d2 an tl tl sg13_hv_pmos w=1u l=0.5u
 * cross-coupled pair, o1 rises when inp is lower
 * 4 and 2 um^2: their mismatch reaches the input divided by the pair's gain at the start of
 * regeneration, which is not much.
