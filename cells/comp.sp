@@ -4,11 +4,12 @@
 XMpt1 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
 XMpt2 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
 XMpt3 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
-* input pair: ap follows inp; 12 um^2 each for offset
-XMp1 an inp pt pt sg13_hv_pmos w=8u l=1.5u
-XMp2 ap inn pt pt sg13_hv_pmos w=8u l=1.5u
+* input pair: ap follows inp; 48 um^2 each, the larger part of the offset (8u/1.5u: sigma
+* ~5.9 mV over 4 samples at tt); w sets the Cgd that carries the kick back to the VGA
+XMp1 an inp pt pt sg13_hv_pmos w=12u l=4u
+XMp2 ap inn pt pt sg13_hv_pmos w=12u l=4u
 * loads: diodes in strong inversion, with a cross-coupled pair of 0.6x their W/L that takes
-* back part of their differential conductance: gain ~13, ~40 ns (a plain diode load gave 5.5,
+* back part of their differential conductance: gain ~11, ~40 ns (a plain diode load gave 5.5,
 * too little against the latch's offset); common-mode impedance ~1/(2 gm)
 XMl1 an an vss vss sg13_hv_nmos w=0.3u l=8u
 XMl2 ap ap vss vss sg13_hv_nmos w=0.3u l=8u
