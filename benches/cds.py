@@ -17,7 +17,7 @@ from score import ScoreError, read_table  # noqa: E402
 TICK = offset.TICK
 IDLE = 8                 # supplies ramp in the first 4 ticks
 AZ_PULSES = 10           # priming burst, one tick on and one off
-CODES = (15, 16, 17)     # 37.5, 40, 42.5 mV: the line through the programmed 40 mV
+CODES = (15, 17)         # 37.5 and 42.5 mV: the line through the programmed 40 mV
 LONG = 12                # ticks of every W and L phase in the long slot
 TRIM_CASES = ((-8, 8), (8, -8))   # (column 0, column 1) levels; level 0 is trim off
 TARGET = 40e-3
@@ -49,12 +49,12 @@ def priming(level_a, level_b):
 
 def schedule():
     """Ticks and the labels of the strobes: a slot that is not read (the first comparison after
-    priming), codes 15 to 17, code 16 with long phases, code 16 with each trim case."""
+    priming), codes 15 and 17, code 15 with long phases, code 16 with each trim case."""
     ticks = offset.idle_ticks(IDLE, 0, mod=0, rst_ab=0)
     ticks += priming(0, 0)
     items = [("w", 16, 0, 0, None)]
     items += [(f"k{k}", k, 0, 0, None) for k in CODES]
-    items += [("long", 16, 0, 0, LONG)]
+    items += [("long", CODES[0], 0, 0, LONG)]
     items += [(f"t{a:+d}", 16, a, b, None) for a, b in TRIM_CASES]
     for label, code, a, b, phase in items:
         ticks += offset.slot_ticks("test", code, a, phase=phase, trim_b=b)
@@ -166,9 +166,10 @@ def main():
               f"{v_trip * 1e3:.2f} mV of vo")
 
     # settling: vo at the strobe against the same slot with 12-tick phases
-    settle = {f"col{j}": slot["k16"][j][0] - slot["long"][j][0] for j in (0, 1)}
+    short = f"k{CODES[0]}"
+    settle = {f"col{j}": slot[short][j][0] - slot["long"][j][0] for j in (0, 1)}
     for j in (0, 1):
-        print(f"# column {j}: vo at the strobe {slot['k16'][j][0] * 1e3:.3f} mV with 4-tick "
+        print(f"# column {j}: vo at the strobe {slot[short][j][0] * 1e3:.3f} mV with 4-tick "
               f"phases, {slot['long'][j][0] * 1e3:.3f} mV with {LONG}-tick phases")
 
     # the comparator's kick: both columns strobe together
@@ -183,7 +184,7 @@ def main():
             print(f"# kick {lab} column {j}: common mode {cm[f'{lab} col{j}'] * 1e3:+.2f} mV, "
                   f"differential {dm[f'{lab} col{j}'] * 1e6:+.1f} uV input-referred in "
                   f"{KICK_WIN * 1e9:.0f} ns ({late * 1e3:+.3f} mV of vo to the clock's fall)")
-    for lab in ("k16",) + tuple(f"t{a:+d}" for a, _ in TRIM_CASES):
+    for lab in (short,) + tuple(f"t{a:+d}" for a, _ in TRIM_CASES):
         s = slot[lab]["ts"]
         print(f"# taps at {lab}: vthr moves {thresh.window_move(t, cols['vthrv'], s + VO_AT, s, s + KICK_WIN) * 1e3:+.3f} mV, "
               f"vtrima {thresh.window_move(t, cols['vtrimav'], s + VO_AT, s, s + KICK_WIN) * 1e3:+.3f} mV, "
