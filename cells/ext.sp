@@ -74,17 +74,23 @@ xrnl  vmax gcp lpr vdd sg13_hv_pmos w=4u l=2u
 xrnw  lpr phwb lpq vdd sg13_hv_pmos w=2u l=0.45u
 xrnlm lpq vbp vdd vdd  sg13_hv_pmos w=4u l=4u m=8
 
-* loser ceiling: ls = gcp - Vgs; a losing line that rises past ls + Vsg (about 0.5 V above
-* the winner) is sunk there instead of running to vdd, so the next L phase starts near it
-xlsq  lsq vbn vss vss  sg13_hv_nmos w=1u l=4u
+* loser ceiling: ls = gcp - Vgs; a losing line that rises past ls + Vsg (about 0.4 V above
+* the winner at ss_hot) is sunk there instead of running to vdd, so the next L phase starts
+* from the same line levels after 4 ticks as after 12. With 2u/1u at 0.5 uA the ceiling sat
+* 0.7 V above the winner: losers 40 mV down were still rising at the end of a 4-tick W phase
+* and the L read after it moved 0.4 mV by the 12th tick (settle, ss_hot).
+xlsq  lsq vbn vss vss  sg13_hv_nmos w=1u l=4u m=2
 xlss  ls  phw lsq vss  sg13_hv_nmos w=1u l=0.45u
-xlsf  vdd gcp ls  vss  sg13_hv_nmos w=2u l=1u
+xlsf  vdd gcp ls  vss  sg13_hv_nmos w=1u l=8u
 xlsh  ls  phw vdd vdd  sg13_hv_pmos w=1u l=0.45u
 xcc0  cd  ls  b0  vdd  sg13_hv_pmos w=4u l=0.5u
 xcc1  cd  ls  bb0 vdd  sg13_hv_pmos w=4u l=0.5u
 xcc2  cd  ls  b1  vdd  sg13_hv_pmos w=4u l=0.5u
 xcc3  cd  ls  bb1 vdd  sg13_hv_pmos w=4u l=0.5u
-xccs  cd  phw vss vss  sg13_hv_nmos w=1u l=0.45u
+* the ceiling is cut in the write: sinking the S line there moved the write's pedestal and
+* the still pixel's T output (kick, ff_cold: 1.65 mV against 1.51 mV with the cut)
+xccs  cd  phw cw  vss  sg13_hv_nmos w=1u l=0.45u
+xccw  cw  wrb vss vss  sg13_hv_nmos w=1u l=0.45u
 
 * ---- WRITE (wr with phw)
 * Wide weak-inversion loads join gcp in the write, so that the mirror pole of the 0.7 pF
