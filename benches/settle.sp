@@ -59,9 +59,9 @@ vthp thps 0 pwl(0 0 {awr} 0 {awr+edge} {vdd} {aend} {vdd} {aend+edge} 0 {bwr} 0 
 + {bend+edge} 0)
 vthpb thpbs 0 pwl(0 {vdd} {awr} {vdd} {awr+edge} 0 {aend} 0 {aend+edge} {vdd} {bwr} {vdd} {bwr+edge} 0 {bend} 0
 + {bend+edge} {vdd})
-vclk clks 0 pwl(0 0 {ast} 0 {ast+edge} {vdd} {aend} {vdd} {aend+edge} 0 {bst} 0 {bst+edge} {vdd} {bend} {vdd}
+vclk clks 0 pwl(0 0 {ast+tick/2} 0 {ast+tick/2+edge} {vdd} {aend} {vdd} {aend+edge} 0 {bst+tick/2} 0 {bst+tick/2+edge} {vdd} {bend} {vdd}
 + {bend+edge} 0)
-vclkb clkbs 0 pwl(0 {vdd} {ast} {vdd} {ast+edge} 0 {aend} 0 {aend+edge} {vdd} {bst} {vdd} {bst+edge} 0 {bend} 0
+vclkb clkbs 0 pwl(0 {vdd} {ast+tick/2} {vdd} {ast+tick/2+edge} 0 {aend} 0 {aend+edge} {vdd} {bst+tick/2} {vdd} {bst+tick/2+edge} 0 {bend} 0
 + {bend+edge} {vdd})
 * pe from the first slot, MOD from the burst
 vpe pes 0 pwl(0 0 {tp} 0 {tp+edge} {vdd})
@@ -137,7 +137,7 @@ xext b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb tseln tselpb tstep t
 + pe0 pe0b pe1 pe1b vdde vss ext
 xvga vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b vthr vtlo vtrim vmid vbn vbp
 + vdd vss vga
-xcmp outp outn clk clkb q qb vdd vss comp
+xcmp outp outn clk clkb q qb vbp vdd vss comp
 .ends cslot
 
 xa vdd vss cslot n=4
