@@ -11,9 +11,12 @@
 xvpk  vp  phl  vdd vdd sg13_hv_pmos w=1u l=0.45u
 xvnk  vn  phwb vss vss sg13_hv_nmos w=1u l=0.45u
 
-* bias decoupling (0.5 pF each): limiter and tail drains swing by volts at phase edges
-xdcp  vbp vdd cap_cmim w=18.2u l=18.2u
-xdcn  vbn vss cap_cmim w=18.2u l=18.2u
+* bias decoupling (2 pF each, MIM over the column's devices): the limiters' and tails' gate
+* charge moves at every phase edge and the bias recovers in 1-2 us; with 0.5 pF the drift of vbp
+* between a 4-tick and a 12-tick phase reached the VGA's cmref and its twin banks, -7.4 mV at vo
+* at gain 4 (settle, tt); the drift falls with the square of this cap
+xdcp  vbp vdd cap_cmim w=36.4u l=36.4u
+xdcn  vbn vss cap_cmim w=36.4u l=36.4u
 
 * ---- W PHASE
 * tail: 6 units (3 uA at tt), shared by the winner and the replica; with 4 units W took 5
