@@ -13,8 +13,8 @@ xvnk  vn  phwb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * bias decoupling (2 pF each, MIM over the column's devices): the limiters' and tails' gate
 * charge moves at every phase edge and the bias recovers in 1-2 us; with 0.5 pF the drift of vbp
-* between a 4-tick and a 12-tick phase reached the VGA's cmref and its twin banks, -7.4 mV at vo
-* at gain 4 (settle, tt); the drift falls with the square of this cap
+* between a 4-tick and a 12-tick phase reached the VGA's cmref and its twin banks: -7.3 mV of
+* vo_err at gain 4 with 0.5 pF, -0.5 mV with 2 pF (settle, tt)
 xdcp  vbp vdd cap_cmim w=36.4u l=36.4u
 xdcn  vbn vss cap_cmim w=36.4u l=36.4u
 
