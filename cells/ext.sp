@@ -185,27 +185,31 @@ xtsn0 b0  tseln tns vss   sg13_hv_nmos w=0.5u l=0.45u
 xtsn1 bb0 tseln tnb vss   sg13_hv_nmos w=0.5u l=0.45u
 xtsp0 b0  tselpb tps vdd  sg13_hv_pmos w=0.5u l=0.45u
 xtsp1 bb0 tselpb tpb vdd  sg13_hv_pmos w=0.5u l=0.45u
-* each input: 100 pixel-size units (F14) as 10 separate devices of 10x the unit length
-xtin0s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin1s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin2s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin3s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin4s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin5s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin6s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin7s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin8s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin9s tns tstep vn vss sg13_hv_nmos w=1u l=15u
-xtin0b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin1b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin2b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin3b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin4b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin5b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin6b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin7b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin8b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
-xtin9b tnb tbase vn vss sg13_hv_nmos w=1u l=15u
+* each NMOS input: 100 pixel-size units (F14), ten parallel stacks of ten in series. One device of
+* 10x the unit length read the step with 0.946 of the pixel's gain (DC, tt), a 5% test-to-normal
+* path difference; the stacks read it with 1.001 against the pixel's 0.994.
+xtin0s tns tstep vn vss ext_tin
+xtin1s tns tstep vn vss ext_tin
+xtin2s tns tstep vn vss ext_tin
+xtin3s tns tstep vn vss ext_tin
+xtin4s tns tstep vn vss ext_tin
+xtin5s tns tstep vn vss ext_tin
+xtin6s tns tstep vn vss ext_tin
+xtin7s tns tstep vn vss ext_tin
+xtin8s tns tstep vn vss ext_tin
+xtin9s tns tstep vn vss ext_tin
+xtin0b tnb tbase vn vss ext_tin
+xtin1b tnb tbase vn vss ext_tin
+xtin2b tnb tbase vn vss ext_tin
+xtin3b tnb tbase vn vss ext_tin
+xtin4b tnb tbase vn vss ext_tin
+xtin5b tnb tbase vn vss ext_tin
+xtin6b tnb tbase vn vss ext_tin
+xtin7b tnb tbase vn vss ext_tin
+xtin8b tnb tbase vn vss ext_tin
+xtin9b tnb tbase vn vss ext_tin
+* each PMOS input: 10 devices of 10x the unit length; in test mode the L reads always select the
+* base input, so their gain does not enter the threshold
 xtip0s tps tstep vp vdd sg13_hv_pmos w=1.5u l=10u
 xtip1s tps tstep vp vdd sg13_hv_pmos w=1.5u l=10u
 xtip2s tps tstep vp vdd sg13_hv_pmos w=1.5u l=10u
@@ -227,3 +231,17 @@ xtip7b tpb tbase vp vdd sg13_hv_pmos w=1.5u l=10u
 xtip8b tpb tbase vp vdd sg13_hv_pmos w=1.5u l=10u
 xtip9b tpb tbase vp vdd sg13_hv_pmos w=1.5u l=10u
 .ends ext
+
+* one stack of the test row's NMOS inputs: ten pixel-size units in series
+.subckt ext_tin d g s b
+xu0 d  g n1 b sg13_hv_nmos w=1u l=1.5u
+xu1 n1 g n2 b sg13_hv_nmos w=1u l=1.5u
+xu2 n2 g n3 b sg13_hv_nmos w=1u l=1.5u
+xu3 n3 g n4 b sg13_hv_nmos w=1u l=1.5u
+xu4 n4 g n5 b sg13_hv_nmos w=1u l=1.5u
+xu5 n5 g n6 b sg13_hv_nmos w=1u l=1.5u
+xu6 n6 g n7 b sg13_hv_nmos w=1u l=1.5u
+xu7 n7 g n8 b sg13_hv_nmos w=1u l=1.5u
+xu8 n8 g n9 b sg13_hv_nmos w=1u l=1.5u
+xu9 n9 g s  b sg13_hv_nmos w=1u l=1.5u
+.ends ext_tin
