@@ -10,7 +10,9 @@ The review of the first landing gave L1 to L11 and the review of the plan's revi
 the changes made while building revision 4 (4-tick phases, vn and vp held at the rails, loser
 clamps, the pixel's capacitances, the 17-level trim, az-pulse priming) were reviewed by a reviewer
 who saw only the specification, the plan and a list of those changes: findings Q1 to Q6, by
-reading and hand calculation.
+reading and hand calculation. The review of the second landing gave M1 to M13, and the review of the plan's
+revision 5 N1 to N5 and P1 to P3; the rows below cover M1, M2, M13 and P1 to P3, and the others
+stand in signoff/pending until the benches that cover them run in CI.
 Each row names the failing case in short, its severity, the fix in the design and the bench or run
 that covers it, with its status in this tree. "Open" means the covering bench is not built or not
 yet run at every corner it needs; such rows stand in ``signoff/pending``. "By hand" means a long
@@ -402,3 +404,52 @@ outside CI for its CPU time.
        way named by signoff for pex, not yet built.
      - ``signoff run signoff/group.toml``: DRC met; LVS, pex, spec and faults open
 
+   * - M1
+     - T mode in the whole pair reads the untrimmed threshold about 13 mV high: side B's floating
+       plate and its twin follow the summing nodes' common-mode move by 8.8 and 13.7 mV, because
+       the bank's open switch sits on vmin and the twin's on cmref.
+     - blocks the main figure
+     - Sampling switches series-shunt-series (middle node held on cmref when open), twins
+       identical. The vga_gain bench's hold case (200 mV on an open input while its bank floats)
+       reads under 0.02 mV on the old cell and on the new one, so the off switch alone does not
+       explain M1; the rest is found in the whole path (M13, P2).
+     - ``vga_gain`` float_err (tt); ``cds`` threshold and ``whole3`` T segment (CI): open, see
+       signoff/pending
+   * - M2
+     - The test path has never been compared with the normal path; ``seq``'s half-LSB ramp reads
+       about 30 mV less contrast than the source applies.
+     - blocks the main figure
+     - The test row's NMOS inputs read the step with 0.946 of a pixel's gain (ten devices of ten
+       times the pixel's length); now ten stacks of ten pixel-size units, 1.001 against the
+       pixel's 0.994 (DC, tt). The half-LSB ramp's loss is not yet found.
+     - ``offset`` at tt (path_diff, by ``signoff sim``), ``seq``: open, see signoff/pending
+   * - M13
+     - The comparator decides on a VGA output that is still moving, and its clock kicks the
+       output by 14 mV and the threshold tap by 9.4 mV.
+     - blocks the main figure
+     - The strobe rises on the strobe tick's falling edge, 125 ns after ca opens; the extractor's
+       reads settle closer (loser ceiling, bias decoupling); the comparator has a static-tail
+       preamplifier.
+     - ``cds`` (CI, every corner): settle, kick and threshold rows
+   * - P1
+     - A settle tick before the strobe puts the C-slot decision past 5 us.
+     - blocks a row (settle_c)
+     - No tick added: ca opens on the strobe tick's rising edge and the clock fires on its falling
+       edge.
+     - readout Icarus bench (clk_cmp rises 125 ns into the strobe tick with ca and cb open, falls
+       on the next rising edge, one pulse a strobe): met
+   * - P2
+     - Each read must settle to about 0.06 mV in its 4 ticks at ss_hot in the real column; the tie
+       bench does not see the column's loads.
+     - blocks the main figure
+     - settle bench (the column with its VGA, 4-tick against 12-tick phases): worst read 0.20 mV
+       at ss_hot, 0.83 mV at ss_cold after the loser ceiling change; near-tie line creep is the
+       limit (doc/failures.md).
+     - ``settle`` (CI, every corner, printed) and ``cds`` settle row: open
+   * - P3
+     - The StrongARM's common-mode step reaches the summing nodes through Cf and turns
+       differential on vthr's high tap impedance.
+     - blocks the main figure
+     - Static-tail preamplifier in front of a small StrongARM.
+     - ``comp_kick`` (one comparator, real VGA and thref, trim off, -8, 0, +8) and ``cds``'s kick
+       rows (both columns, trim off, -8, +8), every corner in CI

@@ -223,6 +223,59 @@ schematic-level runs of the bench named (signoff sim, corner named); none is fro
 - **The l_floor deck did not start at ff_cold** (operating point with the L phase on). The deck
   now ramps the supplies, starts the L phase at 4 us and caps the step at 10 ns.
 
+## One threshold from end to end
+
+Figures from the cds bench (the whole pair, test path, PWL pins, no readout logic) at tt unless
+said otherwise, schematic.
+
+- **The comparator kicked the VGA outputs by 1.49 V of common mode.** cds on the comparator
+  before its preamplifier: the StrongARM's tail step reached the VGA outputs through its input
+  pair's Cgs, the threshold taps moved 187 to 201 mV in the decision, and the differential move
+  was 12 to 18 mV input-referred. Fix: a preamplifier with a static tail (1.5 uA from three vbp
+  units) in front of a small StrongARM; cds then reads a 31.9 mV common-mode step and taps moving
+  4 to 6 mV (comp_kick, one comparator on a real VGA and thref: 18.8 mV and 67 uV at tt, 15.7 mV
+  and 67 uV at ss_hot).
+- **The preamplifier slowed the VGA.** Its always-on input pair (12u/4u, Cgs and the Miller term
+  through its gain of about 11) loads each VGA output: the settle bench's vo at the end of W_ref
+  moved from -1.2 mV without the comparator to -24.3 mV with it, and cds's 4-tick slots stopped
+  following the code (vo -130.4 and -129.9 mV at codes 15 and 17). The first preamplifier's
+  StrongARM pair (4u/1u) also lifted the preamplifier's outputs by 0.65 V at the clock, above its
+  own tail, and plain diode loads gave too little gain against the latch's offset; the sizes
+  beside the devices are the ones that mended those.
+- **The comparator decided on its own clock edge while ca opened.** The strobe now rises on the
+  strobe tick's falling edge, 125 ns after ca (cb in I mode) opens, and falls with the tick
+  (readout, and every PWL bench that copies its timing).
+- **The test row read the step with 5% less gain than a pixel.** Each NMOS test input was ten
+  devices of ten times the pixel's length: same W/L, but not the pixel's short-channel
+  behaviour. DC sweep of ext in W, tt: vmax follows a pixel's PD with 0.994 and the test step
+  with 0.946 (2 mV at 40 mV of threshold, all of it test-path minus normal-path). Fix: ten
+  parallel stacks of ten pixel-size units, 1.001. The PMOS test inputs keep their long devices:
+  in test mode the L reads always select the base input.
+- **The bias lines drift at every phase edge and cmref follows them** (settle bench, scratch
+  variants at tt): ext's limiters and switched sources move vbn up 6 to 11 mV and vbp down 5 to
+  9 mV within each 4-tick phase, cmref (PMOS units on vbp) follows, and the twin banks sample it
+  at different levels in the signal and reference phases: about -8 mV of vo at tt. Fix: ext's
+  bias decoupling from 0.5 to 2 pF on each line, which removes 7.3 of the 8 mV at tt but only
+  2.8 mV at ss_hot. Steering the switched sources into a dump would cost 3 to 20 uA against
+  ext's 7 uA budget.
+- **Near-tie lines creep** (settle bench): a line whose input is a few mV from the winner's is a
+  high-impedance node on about 0.6 pF and ramps 15 to 20 mV a tick for microseconds, and the read
+  follows through the input's drain dependence. The W-phase loser ceiling now sits about 0.4 V
+  above the winner (xlsf 1u/8u) and is cut in the write; the worst read against its 12-tick value
+  is 0.20 mV at ss_hot (0.48 before) and 0.83 mV at ss_cold, against the plan's 0.06 mV. More
+  tail current and shorter loads did not help.
+- **The twins' off switches sat on different nodes** (M1). The sampling switches are now
+  series-shunt-series with the middle node held on cmref, twins identical. The hold case of the
+  vga_gain bench (200 mV on an open input while its bank floats) reads 0.009 mV on the old cell
+  as on the new, so M1's 4.9 mV of plate difference does not come from the off switch's
+  coupling alone.
+- **KLU cannot start the whole pair without the readout logic.** With PWL pins, KLU at pivrel
+  0.5 fails the operating point and its transient fallback (isolbox diode); with `uic` and a
+  50 ns maximum step it stops at 18.40 us, 150 ns into an L_sig, with 'timestep too small' in
+  the isolbox's reverse diode of column 1, at the same point of the slot where the offset bench
+  stopped with Sparse and 50 ns. gcn itself stays between 0.66 and 1.47 V there. cds runs with
+  Sparse and a 5 ns maximum step: 45.9 CPU-s per simulated us, 348 CPU-s a busy slot. Open.
+
 ## Layout
 
 - **LU.a in column 1's n-wells** (kit DRC, first draw of the group). Column 1's part of a PMOS
