@@ -11,8 +11,8 @@ the changes made while building revision 4 (4-tick phases, vn and vp held at the
 clamps, the pixel's capacitances, the 17-level trim, az-pulse priming) were reviewed by a reviewer
 who saw only the specification, the plan and a list of those changes: findings Q1 to Q6, by
 reading and hand calculation. The review of the second landing gave M1 to M13, and the review of the plan's
-revision 5 N1 to N5 and P1 to P3; the rows below cover M1, M2, M13 and P1 to P3, and the others
-stand in signoff/pending until the benches that cover them run in CI.
+revision 5 N1 to N5 and P1 to P3; the rows below cover M1, M2, M13 and P1 to P3; M3 to M12 and N1 to N5
+have no row here yet (listed in signoff/pending).
 Each row names the failing case in short, its severity, the fix in the design and the bench or run
 that covers it, with its status in this tree. "Open" means the covering bench is not built or not
 yet run at every corner it needs; such rows stand in ``signoff/pending``. "By hand" means a long
