@@ -1,13 +1,32 @@
 .subckt comp inp inn clk clkb q qb vbp vdd vss
+* ---- INPUT FOLLOWERS
+* PMOS followers, n-well on the source: Cgs and Cgb bootstrapped, so the VGA outputs see ~2 fF
+* (overlap) where the preamplifier's pair gate put ~160 fF of Miller-multiplied load on them
+* (vo 22 mV off its settled value at the end of a 4-tick W_ref). 24 um^2 each for the offset.
+* 0.5 uA each from a vbp unit.
+XMs1 sp vbp vdd vdd sg13_hv_pmos w=4u l=4u
+XMs2 sn vbp vdd vdd sg13_hv_pmos w=4u l=4u
+XMf1 vss inp sp sp sg13_hv_pmos w=6u l=4u
+XMf2 vss inn sn sn sg13_hv_pmos w=6u l=4u
+* NMOS followers take the level back down (~2.1 V -> ~1.2 V) into the pair's input range at
+* 3.0 V; 32 um^2 each for the offset, they see only the PMOS followers
+XMg1 vdd sp fp vss sg13_hv_nmos w=8u l=4u
+XMg2 vdd sn fn vss sg13_hv_nmos w=8u l=4u
+* sinks 0.5 uA, mirrored from a vbp unit; 16 um^2 so that their mismatch stays < 0.4 mV
+XMnbp nb vbp vdd vdd sg13_hv_pmos w=4u l=4u
+XMnbd nb nb vss vss sg13_hv_nmos w=2u l=8u
+XMk1 fp nb vss vss sg13_hv_nmos w=2u l=8u
+XMk2 fn nb vss vss sg13_hv_nmos w=2u l=8u
+
 * ---- PREAMPLIFIER
 * tail: three vbp units, 1.5 uA, always on
 XMpt1 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
 XMpt2 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
 XMpt3 pt vbp vdd vdd sg13_hv_pmos w=4u l=4u
-* input pair: ap follows inp; 48 um^2 each, the larger part of the offset (8u/1.5u: sigma
-* ~5.9 mV over 4 samples at tt); w sets the Cgd that carries the kick back to the VGA
-XMp1 an inp pt pt sg13_hv_pmos w=12u l=4u
-XMp2 ap inn pt pt sg13_hv_pmos w=12u l=4u
+* input pair: ap follows inp (through sp, fp); 48 um^2 each, the larger part of the offset (8u/1.5u:
+* sigma ~5.9 mV over 4 samples at tt); its gate load now falls on the followers
+XMp1 an fp pt pt sg13_hv_pmos w=12u l=4u
+XMp2 ap fn pt pt sg13_hv_pmos w=12u l=4u
 * loads: diodes in strong inversion, with a cross-coupled pair of 0.6x their W/L that takes
 * back part of their differential conductance: gain ~11, ~40 ns (a plain diode load gave 5.5,
 * too little against the latch's offset); common-mode impedance ~1/(2 gm)
