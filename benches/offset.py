@@ -254,7 +254,8 @@ def deck(title, items, table):
     lines += [
         ".save v(clk) v(az) v(cb) v(q) v(xcol.outp) v(xcol.outn) v(pd00) v(pd01) v(pd10) v(pd11)",
         "+ v(xpx00.s) v(xpx10.s) v(tstep) v(tbase) v(vab) v(vmid) v(vtrima) v(vthr)",
-        ".options klu pivrel=0.5",
+        # Sparse: KLU at pivrel 0.5 storms after the first strobe in this bench (tool notes)
+        ".options sparse",
         f".tran {TSTEP:.3e} {t_stop:.7e}",
         ".control",
         "set num_threads=1",
