@@ -10,7 +10,8 @@
 * 1 MH inductors (open over the sweep, 10 kHz up) close the DC paths of az (outputs to summing nodes) and a
 * servo on the CMFB node puts the output common mode at cmref, as the SC CMFB does. These are
 * bench fixtures for the operating point only; no ideal element sits in the AC loop.
-* Loading per summing node (gain 1): Cf, 1 unit driven through the input gate and 50 kohm,
+* Loading per summing node (gain 1): Cf, 1 unit driven through the input T switch's two gates
+* (~10 kohm each) and 50 kohm,
 * 7 idle units on vss (through their NMOS), the twin bank (8 units) on a floating bottom node
 * (8 fF of junctions), threshold and trim units driven from the divider taps (~100 kohm),
 * the az switch (off), 10 fF wire; comparator cell on the outputs (reset state).
@@ -54,7 +55,7 @@ Lsrv nsrv vcmx 1Meg
 * summing node A
 XCfa xa outp cap_cmim w=4.03u l=4.03u
 XCsa xa nsa cap_cmim w=4.03u l=4.03u
-Rsa nsa 0 60k
+Rsa nsa 0 70k
 XCia1 xa 0 cap_cmim w=4.03u l=4.03u
 XCia2 xa 0 cap_cmim w=4.03u l=4.03u
 XCia3 xa 0 cap_cmim w=4.03u l=4.03u
@@ -81,7 +82,7 @@ Cxa xa 0 10f
 * summing node B
 XCfb xb outn cap_cmim w=4.03u l=4.03u
 XCsb xb nsb cap_cmim w=4.03u l=4.03u
-Rsb nsb 0 60k
+Rsb nsb 0 70k
 XCib1 xb 0 cap_cmim w=4.03u l=4.03u
 XCib2 xb 0 cap_cmim w=4.03u l=4.03u
 XCib3 xb 0 cap_cmim w=4.03u l=4.03u

@@ -66,36 +66,59 @@ Cwb xb vss 10f
 * a constant level (cmref, near the signal level so that its gate injects alike) through an
 * identical gate: at every instant both nodes carry the same pattern of floating and driven
 * caps, and the common-mode move cancels.
-* Input switches: minimum transmission gates (n 0.3/0.45, p 0.6/0.4; ~20-40 kohm, small beside
-* ext's 50 kohm), vmax/vmin span 1.25-1.75 V where a lone NMOS is weak at 3.0 V. The constant
-* part of their injection cancels in the CDS (the gate opens once with az on, once after the
-* transfer, at nearly the same level); the level-dependent part (the first opening is at the
-* sig level) is a gain error at gain 1 (+1.9 % with 2x wider gates and no dummy, first bench).
-* A PMOS dummy on the bottom plate (gate on the opposite phase, source and drain on the plate)
-* takes it back. A half-channel dummy (0.3/0.4, half the main PMOS) left the level-dependent
-* part of the NMOS: +0.19 % of gain at gain 4 (tt), an excess of the sampling path over the
-* threshold and trim paths that alone put the trim step at 3.194 mV. l = 0.55 um (tuned on the
-* trim bench: l = 0.5 +0.05 %, 0.6 -0.06 %) nulls it at tt (-0.004 %). NMOS dummies
-* overcompensated (-2.2 % at ff_cold), and a half-width NMOS is below the minimum width.
-* Gain error with l = 0.55 (vga_gain): tt -0.58/-0.23/-0.18/-0.15 %, ff_cold -1.24/-0.37/-0.15/
-* -0.10 % at gain 1/2/4/8 (gain 1 is past the 0.7 % budget at ff_cold, inside the 2 % row).
+* Input switches series-shunt-series (T): a gate from the input to a middle node, a shunt that
+* holds the middle node on cmref while the gates are open, a gate from the middle node to the
+* bottom plate; the twins' T switches are the same, from cmref. A floating plate then sees
+* cmref through an open gate whatever vmax and vmin do, as its twin does. (With one gate, side
+* B's open input sat on vmin, which moves while the bank floats, its twin's on cmref: in the
+* whole pair the two plates followed a 17.7 mV common-mode move by 8.8 and 13.7 mV, ~5 mV
+* input-referred at gain 4.)
+* Gates: minimum transmission gates (n 0.3/0.45, p 0.6/0.4; ~10-20 kohm each, two in series
+* beside ext's 50 kohm), vmax/vmin span 1.25-1.75 V where a lone NMOS is weak at 3.0 V.
+* Shunt: minimum NMOS on the complementary phase (cmref ~1.3 V, Vgs >= 1.7 V at 3.0 V); on the
+* 2 ns edges it turns on late (cab past cmref + Vth) against the plate gate's NMOS turning off
+* (ca under vin + Vth).
+* The constant part of the plate gate's injection cancels in the CDS (the gate opens once with
+* az on, once after the transfer, at nearly the same level); the level-dependent part (the
+* first opening is at the sig level) is a gain error. A PMOS dummy on the bottom plate (gate
+* on the opposite phase, source and drain on the plate) takes it back. With the T switch the
+* middle node (a few fF) is cut off on the same edge, so more of the plate gate's channel lands
+* on the plate than with one gate on ext's 100 fF: the one-gate dummy (0.3/0.55) left +0.67 %
+* of sampling gain at gain 4 (trim bench, tt: alpha 4.016 against 3.989, step 3.092 mV).
+* l = 1.1 um (trim bench, tt: alpha 3.992, step 3.111 mV) nulls it. (One gate: a half-channel
+* dummy 0.3/0.4 left +0.19 % at gain 4 and put the trim step at 3.194 mV; NMOS dummies
+* overcompensated, -2.2 % at ff_cold, and a half-width NMOS is below the minimum width.)
+* Gain error with the T and l = 1.1 (vga_gain, tt): -0.25/-0.22/-0.23/-0.16 % at gain 1/2/4/8
+* (one gate, l = 0.55: -0.93/-0.41/-0.29/-0.18 %).
 * side A: vmax through ca onto xa; twin on xb from cmref through ca
-XMcan ba ca vmax vss sg13_hv_nmos w=0.3u l=0.45u
-XMcap ba cab vmax vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdap ba ca ba vdd sg13_hv_pmos w=0.3u l=0.55u
+XMcan ma ca vmax vss sg13_hv_nmos w=0.3u l=0.45u
+XMcap ma cab vmax vdd sg13_hv_pmos w=0.6u l=0.4u
+XMcas ma cab cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcin ba ca ma vss sg13_hv_nmos w=0.3u l=0.45u
+XMcip ba cab ma vdd sg13_hv_pmos w=0.6u l=0.4u
+XMdap ba ca ba vdd sg13_hv_pmos w=0.3u l=1.1u
 xsa xa ba g0 g0b g1 g1b vdd vss vga_cs
-XMcdn bad ca cmref vss sg13_hv_nmos w=0.3u l=0.45u
-XMcdp bad cab cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdadp bad ca bad vdd sg13_hv_pmos w=0.3u l=0.55u
+XMcdn mad ca cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcdp mad cab cmref vdd sg13_hv_pmos w=0.6u l=0.4u
+XMcds mad cab cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcdin bad ca mad vss sg13_hv_nmos w=0.3u l=0.45u
+XMcdip bad cab mad vdd sg13_hv_pmos w=0.6u l=0.4u
+XMdadp bad ca bad vdd sg13_hv_pmos w=0.3u l=1.1u
 xsad xb bad g0 g0b g1 g1b vdd vss vga_cs
 * side B: vmin through cb onto xb; twin on xa from cmref
-XMcbn bb cb vmin vss sg13_hv_nmos w=0.3u l=0.45u
-XMcbp bb cbb vmin vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdbp bb cb bb vdd sg13_hv_pmos w=0.3u l=0.55u
+XMcbn mb cb vmin vss sg13_hv_nmos w=0.3u l=0.45u
+XMcbp mb cbb vmin vdd sg13_hv_pmos w=0.6u l=0.4u
+XMcbs mb cbb cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcbin bb cb mb vss sg13_hv_nmos w=0.3u l=0.45u
+XMcbip bb cbb mb vdd sg13_hv_pmos w=0.6u l=0.4u
+XMdbp bb cb bb vdd sg13_hv_pmos w=0.3u l=1.1u
 xsb xb bb g0 g0b g1 g1b vdd vss vga_cs
-XMbdn bbd cb cmref vss sg13_hv_nmos w=0.3u l=0.45u
-XMbdp bbd cbb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMdbdp bbd cb bbd vdd sg13_hv_pmos w=0.3u l=0.55u
+XMbdn mbd cb cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMbdp mbd cbb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
+XMbds mbd cbb cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMbdin bbd cb mbd vss sg13_hv_nmos w=0.3u l=0.45u
+XMbdip bbd cbb mbd vdd sg13_hv_pmos w=0.6u l=0.4u
+XMdbdp bbd cb bbd vdd sg13_hv_pmos w=0.3u l=1.1u
 xsbd xa bbd g0 g0b g1 g1b vdd vss vga_cs
 
 * ---- threshold and trim (summing node A) ---------------------------------------------------
