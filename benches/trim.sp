@@ -15,8 +15,9 @@ Rref vrefs vref 10
 Cref vref 0 5p
 
 * ---- C-mode slot of 16 ticks as the readout drives it, repeated: sel, W_sig 3 (az ca), L_sig 3
-* (az cb), reset 2 (az held through its first tick), L_ref 3 (cb), W_ref 3 (ca thp), strobe (thp
-* clk); 3 us of az pulses first for the SC CMFB. Controls through 2 kohm, 2 ns edges.
+* (az cb), reset 2 (az held through its first tick), L_ref 3 (cb), W_ref 3 (ca thp), strobe (thp;
+* ca opened on its rising edge, clk on its falling edge, half a tick later, as rtl/readout.sv);
+* 3 us of az pulses first for the SC CMFB. Controls through 2 kohm, 2 ns edges.
 Vaz az_s 0 pwl(0u {vdd} 0.25u {vdd} 0.252u 0 0.5u 0 0.502u {vdd} 0.75u {vdd} 0.752u 0 1u 0 1.002u {vdd} 1.25u {vdd} 1.252u 0 1.5u 0 1.502u {vdd} 1.75u {vdd} 1.752u 0 2u 0 2.002u {vdd} 2.25u {vdd} 2.252u 0 2.5u 0 2.502u {vdd} 2.75u {vdd} 2.752u 0 3.1u 0 3.25u 0 3.252u {vdd} 5u {vdd} 5.002u 0 7.1u 0) r=3.1u
 Raz az_s az 2k
 Vazb azb_s 0 pwl(0u 0 0.25u 0 0.252u {vdd} 0.5u {vdd} 0.502u 0 0.75u 0 0.752u {vdd} 1u {vdd} 1.002u 0 1.25u 0 1.252u {vdd} 1.5u {vdd} 1.502u 0 1.75u 0 1.752u {vdd} 2u {vdd} 2.002u 0 2.25u 0 2.252u {vdd} 2.5u {vdd} 2.502u 0 2.75u 0 2.752u {vdd} 3.1u {vdd} 3.25u {vdd} 3.252u 0 5u 0 5.002u {vdd} 7.1u {vdd}) r=3.1u
@@ -33,9 +34,9 @@ Vthp thp_s 0 pwl(0u 0 3.1u 0 6u 0 6.002u {vdd} 7u {vdd} 7.002u 0 7.1u 0) r=3.1u
 Rthp thp_s thp 2k
 Vthpb thpb_s 0 pwl(0u {vdd} 3.1u {vdd} 6u {vdd} 6.002u 0 7u 0 7.002u {vdd} 7.1u {vdd}) r=3.1u
 Rthpb thpb_s thpb 2k
-Vclk clk_s 0 pwl(0u 0 3.1u 0 6.75u 0 6.752u {vdd} 7u {vdd} 7.002u 0 7.1u 0) r=3.1u
+Vclk clk_s 0 pwl(0u 0 3.1u 0 6.875u 0 6.877u {vdd} 7u {vdd} 7.002u 0 7.1u 0) r=3.1u
 Rclk clk_s clk 2k
-Vclkb clkb_s 0 pwl(0u {vdd} 3.1u {vdd} 6.75u {vdd} 6.752u 0 7u 0 7.002u {vdd} 7.1u {vdd}) r=3.1u
+Vclkb clkb_s 0 pwl(0u {vdd} 3.1u {vdd} 6.875u {vdd} 6.877u 0 7u 0 7.002u {vdd} 7.1u {vdd}) r=3.1u
 Rclkb clkb_s clkb 2k
 * gain 4
 Rg0 g0 0 2k
@@ -136,27 +137,27 @@ XMtrb1d trb1 thpb trb1 0 sg13_hv_nmos w=0.3u l=0.45u
 set num_threads=1
 run
 let vd = v(outp)-v(outn)
-* the settled output 10 ns before the strobe edge (ca and thp still closed), what the comparator
-* decides on; inside the strobe tick its kick-back leaves no linear read
-meas tran o1 find vd at=10.74u
-meas tran o2 find vd at=14.74u
-meas tran o3 find vd at=18.74u
-meas tran o4 find vd at=22.74u
-meas tran o5 find vd at=26.74u
-meas tran o6 find vd at=30.74u
-meas tran o7 find vd at=34.74u
-meas tran o8 find vd at=38.74u
-meas tran o9 find vd at=42.74u
-meas tran o10 find vd at=46.74u
-meas tran o11 find vd at=50.74u
-meas tran o12 find vd at=54.74u
-meas tran o13 find vd at=58.74u
-meas tran o14 find vd at=62.74u
-meas tran o15 find vd at=66.74u
-meas tran o16 find vd at=70.74u
-meas tran o17 find vd at=74.74u
-meas tran o18 find vd at=78.74u
-meas tran o19 find vd at=82.74u
+* the output 10 ns before the comparator's clock edge (ca open since the strobe tick began, thp
+* still closed), what the comparator decides on
+meas tran o1 find vd at=10.865u
+meas tran o2 find vd at=14.865u
+meas tran o3 find vd at=18.865u
+meas tran o4 find vd at=22.865u
+meas tran o5 find vd at=26.865u
+meas tran o6 find vd at=30.865u
+meas tran o7 find vd at=34.865u
+meas tran o8 find vd at=38.865u
+meas tran o9 find vd at=42.865u
+meas tran o10 find vd at=46.865u
+meas tran o11 find vd at=50.865u
+meas tran o12 find vd at=54.865u
+meas tran o13 find vd at=58.865u
+meas tran o14 find vd at=62.865u
+meas tran o15 find vd at=66.865u
+meas tran o16 find vd at=70.865u
+meas tran o17 find vd at=74.865u
+meas tran o18 find vd at=78.865u
+meas tran o19 find vd at=82.865u
 meas tran m0 find v(vmid) at=42.74u
 meas tran m8 find v(vmid) at=78.74u
 meas tran vpin find v(vref) at=42.74u

@@ -75,9 +75,13 @@ Cwb xb vss 10f
 * input-referred at gain 4.)
 * Gates: minimum transmission gates (n 0.3/0.45, p 0.6/0.4; ~10-20 kohm each, two in series
 * beside ext's 50 kohm), vmax/vmin span 1.25-1.75 V where a lone NMOS is weak at 3.0 V.
-* Shunt: minimum NMOS on the complementary phase (cmref ~1.3 V, Vgs >= 1.7 V at 3.0 V); on the
-* 2 ns edges it turns on late (cab past cmref + Vth) against the plate gate's NMOS turning off
-* (ca under vin + Vth).
+* Shunt: PMOS gated by the phase itself (on when ca is low; cmref ~1.46 V, Vsg ~1.46 V), the
+* TG's PMOS size. On the 2 ns edges it turns on when ca is under cmref - |Vtp| (~0.75 V), after
+* both plate gates are off, and off when ca passes ~0.75 V, before they conduct: break before
+* make without another phase. An NMOS shunt on cab (on at cab > cmref + Vtn, ~2.2 V) overlapped
+* the plate gates on the edges where the other side's bank moves the summing nodes: the
+* untrimmed threshold read 38.76 mV (trim bench, tt, strobe half a tick after ca opens), 39.93
+* with the PMOS shunt.
 * The constant part of the plate gate's injection cancels in the CDS (the gate opens once with
 * az on, once after the transfer, at nearly the same level); the level-dependent part (the
 * first opening is at the sig level) is a gain error. A PMOS dummy on the bottom plate (gate
@@ -93,14 +97,14 @@ Cwb xb vss 10f
 * side A: vmax through ca onto xa; twin on xb from cmref through ca
 XMcan ma ca vmax vss sg13_hv_nmos w=0.3u l=0.45u
 XMcap ma cab vmax vdd sg13_hv_pmos w=0.6u l=0.4u
-XMcas ma cab cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcas ma ca cmref vdd sg13_hv_pmos w=0.6u l=0.4u
 XMcin ba ca ma vss sg13_hv_nmos w=0.3u l=0.45u
 XMcip ba cab ma vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdap ba ca ba vdd sg13_hv_pmos w=0.3u l=1.1u
 xsa xa ba g0 g0b g1 g1b vdd vss vga_cs
 XMcdn mad ca cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMcdp mad cab cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMcds mad cab cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcds mad ca cmref vdd sg13_hv_pmos w=0.6u l=0.4u
 XMcdin bad ca mad vss sg13_hv_nmos w=0.3u l=0.45u
 XMcdip bad cab mad vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdadp bad ca bad vdd sg13_hv_pmos w=0.3u l=1.1u
@@ -108,14 +112,14 @@ xsad xb bad g0 g0b g1 g1b vdd vss vga_cs
 * side B: vmin through cb onto xb; twin on xa from cmref
 XMcbn mb cb vmin vss sg13_hv_nmos w=0.3u l=0.45u
 XMcbp mb cbb vmin vdd sg13_hv_pmos w=0.6u l=0.4u
-XMcbs mb cbb cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMcbs mb cb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
 XMcbin bb cb mb vss sg13_hv_nmos w=0.3u l=0.45u
 XMcbip bb cbb mb vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdbp bb cb bb vdd sg13_hv_pmos w=0.3u l=1.1u
 xsb xb bb g0 g0b g1 g1b vdd vss vga_cs
 XMbdn mbd cb cmref vss sg13_hv_nmos w=0.3u l=0.45u
 XMbdp mbd cbb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
-XMbds mbd cbb cmref vss sg13_hv_nmos w=0.3u l=0.45u
+XMbds mbd cb cmref vdd sg13_hv_pmos w=0.6u l=0.4u
 XMbdin bbd cb mbd vss sg13_hv_nmos w=0.3u l=0.45u
 XMbdip bbd cbb mbd vdd sg13_hv_pmos w=0.6u l=0.4u
 XMdbdp bbd cb bbd vdd sg13_hv_pmos w=0.3u l=1.1u
