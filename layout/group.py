@@ -7,7 +7,7 @@ import pya
 # ---- SIZES
 # (w um, l um, m) as cells/pixel.sp and cells/ext.sp give them, and the drawn fingers: a device
 # of m units is drawn as one device of total width w*m in that many fingers. Capacitors and the
-# isolbox: (w, l).
+# isolbox: (w, l). An instance of a subcircuit: (name,), its devices in that subcircuit's table.
 PIXEL = {
     'xrst': (1, 1.5, 1, 1), 'xsp': (0.3, 0.45, 1, 1), 'xmod': (0.3, 0.45, 1, 1),
     'xnpd': (1, 1.5, 1, 1), 'xns': (1, 1.5, 1, 1),
@@ -50,24 +50,31 @@ EXT = {
     'xgpu': (4, 4, 3, 3), 'xgpus': (1, 0.45, 1, 1), 'xfsk': (1, 4, 6, 3),
     'xrn': (1, 1.5, 1, 1), 'xrns': (0.5, 0.45, 1, 1),
     'xrnl': (4, 2, 1, 1), 'xrnw': (2, 0.45, 1, 1), 'xrnlm': (4, 4, 8, 4),
-    'xlsq': (1, 4, 1, 1), 'xlss': (1, 0.45, 1, 1), 'xlsf': (2, 1, 1, 1), 'xlsh': (1, 0.45, 1, 1),
-    'xccs': (1, 0.45, 1, 1), 'xwg': (1, 0.45, 1, 1), 'xwgh': (1, 0.45, 1, 1),
+    'xlsq': (1, 4, 2, 2), 'xlss': (1, 0.45, 1, 1), 'xlsf': (1, 8, 1, 1), 'xlsh': (1, 0.45, 1, 1),
+    'xccs': (1, 0.45, 1, 1), 'xccw': (1, 0.45, 1, 1),
+    'xwg': (1, 0.45, 1, 1), 'xwgh': (1, 0.45, 1, 1),
     # parks, bias decoupling, test row
     'xvpk': (1, 0.45, 1, 1), 'xvnk': (1, 0.45, 1, 1),
-    'xdcp': (18.2, 18.2), 'xdcn': (18.2, 18.2),
+    'xdcp': (36.4, 36.4), 'xdcn': (36.4, 36.4),
     'xtsn0': (0.5, 0.45, 1, 1), 'xtsn1': (0.5, 0.45, 1, 1),
     'xtsp0': (0.5, 0.45, 1, 1), 'xtsp1': (0.5, 0.45, 1, 1),
-    **{f'xtin{i}{side}': (1, 15, 1, 1) for i in range(10) for side in 'sb'},
+    **{f'xtin{i}{side}': ('ext_tin',) for i in range(10) for side in 'sb'},
     **{f'xtip{i}{side}': (1.5, 10, 1, 1) for i in range(10) for side in 'sb'},
 }
+# a series stack: its units in order from d to s with a common gate, drawn as one PCell of as many
+# gates on one active strip, the diffusions between them its inner nodes
+EXT_TIN = {f'xu{i}': (1, 1.5, 1, 1) for i in range(10)}
+TABLES = {'pixel': PIXEL, 'ext': EXT, 'ext_tin': EXT_TIN}
 
 # ---- FLOORPLAN
 # Rows from the bottom; kind n (substrate), p (n-well at vdd), g (n-well at gcp) or i (isolated
 # p-well at gcn, inside the column's isolbox).
 # 'D:w:l' is a dummy with every terminal on the row's rail; taps are added every 12 um.
-# The test row's step (s) and base (b) units share one centroid in each column.
-TEST_N = ['xtin0s xtin0b xtin1b xtin1s', 'xtin2b xtin2s xtin3s xtin3b', 'xtin4s xtin4b xtin5b xtin5s',
-          'xtin6b xtin6s xtin7s xtin7b', 'xtin8s xtin8b xtin9b xtin9s']
+# The test row's step (s) and base (b) units share one centroid in each column; a pixel-size
+# dummy closes each NMOS row, whose stacks end in pixel-size units.
+TEST_N = ['D:1:1.5 ' + r + ' D:1:1.5' for r in (
+    'xtin0s xtin0b xtin1b xtin1s', 'xtin2b xtin2s xtin3s xtin3b', 'xtin4s xtin4b xtin5b xtin5s',
+    'xtin6b xtin6s xtin7s xtin7b', 'xtin8s xtin8b xtin9b xtin9s')]
 TEST_P = ['xtip0s xtip0b xtip1s xtip1b xtip2s', 'xtip2b xtip3s xtip3b xtip4s xtip4b',
           'xtip5b xtip5s xtip6b xtip6s xtip7b', 'xtip7s xtip8b xtip8s xtip9b xtip9s']
 EXT_ROWS = (
@@ -76,8 +83,8 @@ EXT_ROWS = (
         ('n', 'D:4:2 xnl0 xnl1 xrpl xnl2 xnl3 D:4:2'),
         ('i', 'xnf0 xnf1 xnf2 xnf3'),
         ('n', 'xtn xfsk xgnd xlsq xlsf D:1:1.5 xrn D:1:1.5 xrns xcf0 xcf1 xcf2 xcf3'),
-        ('n', 'xvnk xtns xgnds xlss xccs xhsl xrpw xtsn0 xtsn1 xnwl0 xnsw0 xnwl1 xnsw1 xnwl2 xnsw2'
-              ' xnwl3 xnsw3'),
+        ('n', 'xvnk xtns xgnds xlss xccs xccw xhsl xrpw xtsn0 xtsn1 xnwl0 xnsw0 xnwl1 xnsw1 xnwl2'
+              ' xnsw2 xnwl3 xnsw3'),
         ('n', 'xpfs0 xpfe0 xpfw1 xpfs1 xpfe1 xpfs2 xpfe2 xpfw3 xpfs3 xpfe3'),
         ('g', 'xpf0 xpf1 xpf2 xpf3'),
         ('p', 'xvpk xgpus xpwp0 xpsw0 xpwp1 xpsw1 xrnw xpwp2 xpsw2 xpwp3 xpsw3 xlsh xwg xwgh'
@@ -92,8 +99,9 @@ EXT_ROWS = (
 PIXEL_ROWS = [('n', 'xrst xmod xsp xnsp xnpd xns xnss'), ('p', 'xpsp xppd xps xpss')]
 PIXEL_DUMMY = {'n': 'D:1:1.5', 'p': 'D:1.5:1'}
 PIXEL_PITCH = 20.0
-# capacitors: (device, x, anchor): ext's over an ext row, the pixel's at y above its first row
-EXT_CAPS = [('xdcn', 2.0, 10), ('xdcp', 26.0, 10)]
+# capacitors: (device, x, anchor): ext's from an ext row up, MIM over the column's devices, the
+# pixel's at y above its first row
+EXT_CAPS = [('xdcn', 2.0, 10), ('xdcp', 44.0, 10)]
 PIXEL_CAPS = [('xcs', 1.6, 0.6), ('xcpd', 11.6, 0.6)]
 
 SHIELDED = re.compile(r'c\d(b|bb)\d$')   # branch lines: vss on Metal4 both sides of their spines
@@ -126,7 +134,7 @@ def read_subckts(path, found):
         key = words[0].lower()
         if key == '.subckt':
             name = words[1]
-            found[name] = {'ports': words[2:], 'devices': []}
+            found[name] = {'ports': words[2:], 'devices': [], 'file': path}
         elif key == '.ends':
             name = None
         elif name and key.startswith('x'):
@@ -140,8 +148,19 @@ def um(value):
 
 
 def check_sizes(cell, table, devices):
+    gone = sorted(set(table) - {name for name, _, _, _ in devices})
+    if gone:
+        raise RuntimeError(f'{cell}.{gone[0]} is drawn here but not in {cells[cell]["file"]}')
     for name, nodes, model, params in devices:
+        if name not in table:
+            raise RuntimeError(f'{cell}.{name} is in {cells[cell]["file"]} but not drawn here')
         size = table[name]
+        if model in cells or isinstance(size[0], str):
+            if (model,) != tuple(size):
+                raise RuntimeError(f'{cell}.{name} is {model} in {cells[cell]["file"]}, '
+                                   f'{size[0]} here')
+            check_stack(model)
+            continue
         if model in ('cap_cmim', 'isolbox'):
             want = size
             got = (um(params['w']), um(params['l']))
@@ -149,7 +168,27 @@ def check_sizes(cell, table, devices):
             want = size[:3]
             got = (um(params['w']), um(params['l']), int(params.get('m', 1)))
         if tuple(float(v) for v in want) != tuple(float(v) for v in got):
-            raise RuntimeError(f'size of {cell}.{name} is {got} in cells/{cell}.sp, {want} here')
+            raise RuntimeError(f'size of {cell}.{name} is {got} in {cells[cell]["file"]}, '
+                               f'{want} here')
+
+
+def check_stack(sub):
+    """A subcircuit drawn as one stack: ports d g s b, equal units in series from d to s."""
+    ports, devices = cells[sub]['ports'], cells[sub]['devices']
+    check_sizes(sub, TABLES[sub], devices)
+    if [p.lower() for p in ports] != ['d', 'g', 's', 'b']:
+        raise RuntimeError(f'{sub}: ports {ports}, a stack here has d g s b')
+    node, unit = ports[0], TABLES[sub][devices[0][0]]
+    for k, (name, nodes, model, params) in enumerate(devices):
+        d, g, s, b = nodes
+        if (d, g, b) != (node, ports[1], ports[3]) or TABLES[sub][name] != unit \
+                or unit[2:] != (1, 1):
+            raise RuntimeError(f'{sub}.{name} breaks the series stack drawn here')
+        if model != devices[0][2]:
+            raise RuntimeError(f'{sub}.{name} is {model}, the stack is {devices[0][2]}')
+        if (s == ports[2]) != (k == len(devices) - 1) or (s in ports and s != ports[2]):
+            raise RuntimeError(f'{sub}.{name} breaks the series stack drawn here')
+        node = s
 
 
 # ---- NETLIST
@@ -170,7 +209,13 @@ def flat_devices(inst):
     out = {}
     for name, nodes, model, params in cells[sub]['devices']:
         nets = [conn.get(n, f'{inst}_{n}') for n in nodes]
-        out[name] = (model, nets, table[name])
+        if model in cells:
+            # a stack: (w, l, units) of its first unit, its nets d g s b
+            units = cells[model]['devices']
+            w, l, _, _ = TABLES[model][units[0][0]]
+            out[name] = ('stack:' + units[0][2], nets, (w, l, len(units)))
+        else:
+            out[name] = (model, nets, table[name])
     return out
 
 
@@ -219,7 +264,8 @@ def shape_boxes(cell, layer):
 
 
 class Item:
-    """A device, dummy or tap in a row: its width and its terminals (net, x, y) at row origin."""
+    """A device, stack, dummy or tap in a row: its width and its terminals (net, x, y) at row
+    origin. A stack's inner diffusions take no wire."""
 
     def __init__(self, kind, nets=None, w=0.0, l=0.0, ng=1, model=''):
         self.kind, self.nets, self.w, self.l, self.ng, self.model = kind, nets, w, l, ng, model
@@ -239,7 +285,10 @@ class Item:
         if self.kind == 'tap':
             return [(self.nets, 0.5, 0.39)]
         d, g, s, _ = self.nets
-        out = [((s, d)[i % 2], x, self.fw - 0.155) for i, x in enumerate(self.strips)]
+        if self.kind == 'stack':
+            out = [(d, self.strips[0], self.fw - 0.155), (s, self.strips[-1], self.fw - 0.155)]
+        else:
+            out = [((s, d)[i % 2], x, self.fw - 0.155) for i, x in enumerate(self.strips)]
         out.append((g, self.gate_x(), self.fw + 0.4))
         return out
 
@@ -277,6 +326,9 @@ def make_item(token, devices, well):
         _, w, l = token.split(':')
         return Item('dummy', [rail] * 4, float(w), float(l), 1, model)
     model_, nets, size = devices[token]
+    if model_.startswith('stack:'):
+        w, l, n = size
+        return Item('stack', nets, w * n, l, n, model_)
     w, l, m, ng = size
     return Item('mos', nets, w * m, l, ng, model_)
 
@@ -293,7 +345,7 @@ class Row:
     def add(self, item):
         if item.kind != 'tap' and (not self.items or self.x - self.last_tap > TAP_EVERY):
             self.add_tap()
-        if item.kind == 'mos' and item.nets[3] != self.bulk:
+        if item.kind in ('mos', 'stack') and item.nets[3] != self.bulk:
             raise RuntimeError(f'bulk {item.nets[3]} in a row of {self.bulk}')
         self.items.append((self.x, item))
         self.x += item.width + GAP
@@ -527,6 +579,9 @@ for i, cap in enumerate(caps):
         y = rows[where].y0
     top.insert(pya.DCellInstArray(pcell('cmim', w=fmt(side), l=fmt(side)), pya.DTrans(x, y)))
     yc = snap(y + side / 2)
+    lo, hi = cap_row(cap)
+    if not rows[lo].y0 <= yc <= rows[min(hi, len(rows) - 1)].top:
+        raise RuntimeError(f'pads of the cap at ({x}, {y}) outside the rows their spines hold')
     (_, xb), (_, xt) = cap_pads(cap)
     box('m5', xb - 0.35, yc - 0.35, x - 0.5, yc + 0.35)
     square('v4', xb, yc, 0.095)
