@@ -54,6 +54,29 @@ sim` at the four corners after the L-phase floor change (F16); the whole-pair ro
 | whole pair, I mode (tt) | dark rows after bright ones, 100 / 50 mV of exposure | 104.2 / 51.5 mV at the pixel nodes, 94.1 / 39.9 mV read; no event (160 mV) | whole3 I segment, by hand, schematic |
 | whole pair, C mode (tt) | edge between rows 1 and 2 (pairing B), 100 mV intended | 102.0 / 101.6 mV at the pixels, fires in both columns | whole3 C segment, signoff sim at tt, scene nodes at 74 fF |
 
+## Threshold path
+
+One programmed 40 mV threshold (code 5, gain 4) is read four ways: by the trim bench (VGA,
+thref and comparator with static inputs), by the cds bench (the whole pair's test path at the
+strobe, both columns strobing, PWL pins), by the offset bench (one column: test path and the
+normal path through the pixels) and by the whole3 T segment. They do not agree yet.
+
+| figure | value | run |
+|---|---|---|
+| trim bench, untrimmed threshold (tt / ss_cold) | trim steps 3.105 / 3.105 mV, span -24.82..+24.83 / -24.83..+24.83 mV | trim, signoff sim, this tree, schematic |
+| offset bench, test path / normal path / path_diff (tt, nominal) | 46.02 / 41.08 / +4.95 mV (review: 52.37 / 44.77 / +7.60) | offset, signoff sim --samples 0, before the VGA's series-shunt-series switches, schematic |
+| offset bench, after the tester's trim (tt, nominal) | -4.82 mV (level -2 from trip codes 19 and 19; review: -7.32) | the same run |
+| extractor W read, test step against a pixel's PD (DC, tt) | gain 1.001 (ten stacks of ten units) against 0.994; 0.946 with the former long devices | scratch DC sweep of ext, schematic |
+| comparator kick, one comparator on a real VGA and thref (tt / ss_hot) | common mode 9.31 / 7.64 mV, differential 22.3 / 17.1 uV input-referred | comp_kick, signoff sim, schematic |
+| comparator input load, per side (tt) | about 1 fF differential (160 fF with the preamplifier alone) | AC of the comparator, scratch, schematic |
+| comparator offset (tt, 7 mismatch samples) | sigma 5.0 mV at its input (budget 6) | comp, scratch mismatch runs, schematic |
+| cds (whole pair, tt) | see the CI log; with the preamplifier before its followers: settle -25.8 mV at vo, kick 765 uV, common-mode step 31.9 mV, no line through codes 15 and 17 | cds, signoff sim, schematic |
+
+The comparator now fires on the strobe tick's falling edge, 125 ns after ca (cb in I mode) has
+opened, so it decides on a held VGA output; a preamplifier with a static tail behind bootstrapped
+source followers keeps the StrongARM's kick off the VGA outputs. The test row's NMOS inputs are
+ten stacks of ten pixel-size units each, so that the test step is read with a pixel's gain.
+
 ## Drawn group
 
 `group` (cells/group.sp) is the 2x2 pixel group of rows 0 and 1 with both columns' `ext`, drawn
