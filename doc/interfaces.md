@@ -39,7 +39,7 @@ bias   vbn vbp vab vdd vss
 ota    inp inn outp outn cmref vbn vbp vdd vss az azb
 vga    vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b vthr vtlo vtrim vmid vbn vbp vdd vss
 thref  vref thr0 thr0b thr1 thr1b thr2 thr2b thr3 thr3b ta0 ta0b ta1 ta1b ta2 ta2b ta3 ta3b tb0 tb0b tb1 tb1b tb2 tb2b tb3 tb3b tena tenab tenb tenbb vthr vtlo vtrima vtrimb vmid vdd vss
-comp   inp inn clk clkb q qb vdd vss
+comp   inp inn clk clkb q qb vbp vdd vss
 tsrc   vrst c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b half halfb en enb base step vdd vss
 ls_up  a y yb vddl vdd vss
 ls_rst a ab_sel y vab vddl vdd vss        (ab_sel high: low level is vab; low: low level is vss)
@@ -123,7 +123,9 @@ keeps a 5-tick L_sig: a bright row can need vp to fall from vdd by about 2 V. Se
 phase-gated: the NMOS select (seln, tseln) is on only in the W phases and the write, the PMOS
 select (selp, tselp) only in the L phases. az is held one tick past L_sig (into the reset), so cb
 opens while the summing nodes are still held and its charge cancels between the signal and
-reference reads; thp stays high through the strobe. In I mode both reads are L phases: side B
+reference reads; thp stays high through the strobe. ca (cb in I mode) opens on the strobe tick's
+rising edge and clk_cmp is high for the tick's second half only (rising on the clock's falling
+edge), so the comparator decides on a held VGA output. In I mode both reads are L phases: side B
 samples vmin_sig and vmin_ref through cb and side A is idle, so the read kicks of the PMOS inputs
 are common to both reads. pe0/pe1 (ext line-pair enables) are high from sel to strobe for the pair
 of each selected row (pair 0 in test mode). rst_ab is high in T, C and test (RST of the deselected
