@@ -19,7 +19,8 @@ IDLE = 8                 # supplies ramp in the first 4 ticks
 AZ_PULSES = 10           # priming burst, one tick on and one off
 CODES = (15, 17)         # 37.5 and 42.5 mV: the line through the programmed 40 mV
 LONG = 12                # ticks of every W and L phase in the long slot
-TRIM_CASES = ((-8, 8), (8, -8))   # (column 0, column 1) levels; level 0 is trim off
+# trim off (level 0) in every slot: the kick at trim levels -8, 0 and +8 is comp_kick's, with one
+# comparator on a real VGA and thref; two more slots here cost a fifth of the bench
 TARGET = 40e-3
 GAIN = 4.0               # the input-referred figures divide vo by the nominal gain
 VO_AT = -5e-9            # vo that the comparator decides on: just before its clock rises
@@ -49,13 +50,12 @@ def priming(level_a, level_b):
 
 def schedule():
     """Ticks and the labels of the strobes: a slot that is not read (the first comparison after
-    priming), codes 15 and 17, code 15 with long phases, code 16 with each trim case."""
+    priming), codes 15 and 17, and code 15 with long phases."""
     ticks = offset.idle_ticks(IDLE, 0, mod=0, rst_ab=0)
     ticks += priming(0, 0)
     items = [("w", 16, 0, 0, None)]
     items += [(f"k{k}", k, 0, 0, None) for k in CODES]
     items += [("long", CODES[0], 0, 0, LONG)]
-    items += [(f"t{a:+d}", 16, a, b, None) for a, b in TRIM_CASES]
     for label, code, a, b, phase in items:
         ticks += offset.slot_ticks("test", code, a, phase=phase, trim_b=b)
     ticks += offset.idle_ticks(2, items[-1][2], mod=0, rst_ab=1)
@@ -184,7 +184,7 @@ def main():
             print(f"# kick {lab} column {j}: common mode {cm[f'{lab} col{j}'] * 1e3:+.2f} mV, "
                   f"differential {dm[f'{lab} col{j}'] * 1e6:+.1f} uV input-referred in "
                   f"{KICK_WIN * 1e9:.0f} ns ({late * 1e3:+.3f} mV of vo to the clock's fall)")
-    for lab in (short,) + tuple(f"t{a:+d}" for a, _ in TRIM_CASES):
+    for lab in (short, "long"):
         s = slot[lab]["ts"]
         print(f"# taps at {lab}: vthr moves {thresh.window_move(t, cols['vthrv'], s + VO_AT, s, s + KICK_WIN) * 1e3:+.3f} mV, "
               f"vtrima {thresh.window_move(t, cols['vtrimav'], s + VO_AT, s, s + KICK_WIN) * 1e3:+.3f} mV, "
