@@ -452,4 +452,4 @@ outside CI for its CPU time.
      - blocks the main figure
      - Static-tail preamplifier in front of a small StrongARM.
      - ``comp_kick`` (one comparator, real VGA and thref, trim off, -8, 0, +8) and ``cds``'s kick
-       rows (both columns, trim off, -8, +8), every corner in CI
+       rows (both columns, trim off), every corner in CI
