@@ -23,25 +23,27 @@ event threshold without light, so that a tester can set the static 4-bit thresho
 ## Results
 
 Schematic-level figures (the drawn group's flat-field offset, from its extraction, is in the
-second table), from one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample),
-except the whole-pair rows marked by hand. Every limit is the specification's, locked in
+second table). Block rows come from a clean-clone run of `.ci/run` on this tree's circuits
+(`signoff run signoff/bectra.toml`, which CI repeats; nominal corners, no mismatch sample), read
+from its run folders; rows marked signoff sim are single-bench runs of this tree, and rows marked
+previous tree were not rerun on it. Every limit is the specification's, locked in
 `signoff/bectra.limits.toml`, or the project's own (block budgets, design review). Rows not met
 stand in `signoff/pending`, which CI prints; the verdict of this tree is SIGNOFF OPEN, not a
 sign-off.
 
 | row (specification) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.866 / 24.870 | -24.826 / 24.811 | -24.858 / 24.851 | -24.661 / 24.727 | met |
-| trim_step (mV) | <= 3.2 | 3.1131 | 3.1163 | 3.1126 | 3.1064 | met |
+| trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.815 / 24.829 | -24.848 / 24.848 | -24.827 / 24.831 | -24.667 / 24.721 | met |
+| trim_step (mV) | <= 3.2 | 3.1049 | 3.1079 | 3.1053 | 3.0990 | met |
 | gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.91 / -0.39 / -0.28 / -0.17 | -0.68 / -0.48 / -0.38 / -0.21 | -0.31 / -0.23 / -0.21 / -0.16 | -1.76 / -0.60 / -0.29 / -0.16 | met |
-| vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 89.7 / 83.2 | 89.8 / 83.2 | 89.8 / 83.0 | 89.7 / 83.3 | met |
+| vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 77.0 / 70.6 | 79.6 / 71.4 | 78.9 / 70.9 | 74.0 / 69.7 | met |
 | bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
 | main_tt (wrong outcomes, whole3) | 0 | 3: I segment 1 (vmin 16.8 mV above the lowest input at 1.3 V of exposure, by hand), T segment 2 (the column's threshold reads about 13 mV high, by hand), C segment 0; 26 to 28 CPU-s per simulated us | | | | unmet: pending |
 | seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
 | main_all, settle_c, power | | whole_c outside CI | | | | pending |
 | offset_untrim, thr_err_trim_tr | | offset bench outside CI | | | | pending |
-| noise (mV rms, .noise estimate, stretch) | < 1.5 | 1.91 | 2.11 | 1.80 | 1.82 | stretch, unmet |
+| noise (mV rms, .noise estimate, stretch) | < 1.5 | 2.03 | 2.23 | 1.90 | 1.94 | stretch, unmet |
 | thr_err_trim, model_agree, logic_bench, flow rows | | not built | | | | pending |
 
 | project row | limit | tt | ss_hot | ss_cold | ff_cold | status |
@@ -49,8 +51,8 @@ sign-off.
 | extractor tie error W, k = 2 / 4 (mV) | within +-2 | -0.17 / -0.08 | -0.42 / -0.34 | -0.22 / 0.33 | -0.03 / -0.18 | met |
 | extractor tie error L, k = 2 / 4 (mV) | within +-2 | 0.30 / 0.69 | 0.30 / 0.99 | 0.32 / 0.97 | 0.04 / -0.79 | met |
 | extractor settling W / L to 0.5 mV (us, signoff sim by hand) | 4-tick phases | 0.81 / 0.97 | 0.82 / 0.97 | 0.64 / 0.82 | 0.78 / 0.98 | met |
-| write pedestal eps (mV) | within +-1.5 | 0.80 | 1.35 | -1.30 | 0.89 | met |
-| still pixel in T mode with the read kicks (mV) | within +-1.5 | 0.52 | 0.34 | 0.84 | 1.55 | unmet at ff_cold: pending |
+| write pedestal eps (mV) | within +-1.5 | 0.85 | 1.30 | previous tree: -1.30 | 0.92 | met |
+| still pixel in T mode with the read kicks (mV) | within +-1.5 | previous tree: 0.52 | 0.34 | 0.84 | 0.90 (signoff sim, this tree) | met |
 | S droop over 1.25 ms, neighbours at the clamp (mV) | <= 2 | 0.02 | 0.12 | 0.05 | 0.06 | met |
 | PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 253 | 237 | 239 | 269 | met |
 | RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
