@@ -35,35 +35,39 @@ sign-off.
 |---|---|---|---|---|---|---|
 | trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.815 / 24.829 | -24.848 / 24.848 | -24.827 / 24.831 | -24.667 / 24.721 | met |
 | trim_step (mV) | <= 3.2 | 3.1049 | 3.1079 | 3.1053 | 3.0990 | met |
-| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | -0.91 / -0.39 / -0.28 / -0.17 | -0.68 / -0.48 / -0.38 / -0.21 | -0.31 / -0.23 / -0.21 / -0.16 | -1.76 / -0.60 / -0.29 / -0.16 | met |
+| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | 0.23 / 0.08 / -0.05 / -0.07 | -0.33 / -0.20 / -0.15 / -0.06 | timed out in that run (30 min, since raised) | -0.53 / 0.06 / 0.02 / 0.03 | met where run |
 | vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 77.0 / 70.6 | 79.6 / 71.4 | 78.9 / 70.9 | 74.0 / 69.7 | met |
 | bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
-| main_tt (wrong outcomes, whole3) | 0 | 3: I segment 1 (vmin 16.8 mV above the lowest input at 1.3 V of exposure, by hand), T segment 2 (the column's threshold reads about 13 mV high, by hand), C segment 0; 26 to 28 CPU-s per simulated us | | | | unmet: pending |
+| main_tt (wrong outcomes, whole3) | 0 | previous tree: 3 (I segment 1, vmin 16.8 mV above the lowest input at 1.3 V of exposure; T segment 2, the threshold reads about 13 mV high; C 0); this tree: the CI log | | | | unmet: pending |
 | seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
 | main_all, settle_c, power | | whole_c outside CI | | | | pending |
-| offset_untrim, thr_err_trim_tr | | offset bench outside CI | | | | pending |
+| offset_untrim, thr_err_trim_tr (mV) | +-20 (3 sigma) / +-8 | nominal sample only (signoff sim, before the VGA's series-shunt-series switches): +1.08 / -4.82; test path 46.02, normal path 41.08, path_diff +4.95 (limit +-0.5) | | | | pending (outside CI) |
 | noise (mV rms, .noise estimate, stretch) | < 1.5 | 2.03 | 2.23 | 1.90 | 1.94 | stretch, unmet |
 | thr_err_trim, model_agree, logic_bench, flow rows | | not built | | | | pending |
 
 | project row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| extractor tie error W, k = 2 / 4 (mV) | within +-2 | -0.17 / -0.08 | -0.42 / -0.34 | -0.22 / 0.33 | -0.03 / -0.18 | met |
-| extractor tie error L, k = 2 / 4 (mV) | within +-2 | 0.30 / 0.69 | 0.30 / 0.99 | 0.32 / 0.97 | 0.04 / -0.79 | met |
+| extractor tie error W, k = 2 / 4 (mV) | within +-2 | -0.15 / -0.08 | -0.41 / -0.34 | previous tree: -0.22 / 0.33 | -0.00 / -0.16 | met |
+| extractor tie error L, k = 2 / 4 (mV) | within +-2 | 0.28 / 0.67 | 0.36 / 0.95 | previous tree: 0.32 / 0.97 | 0.02 / -0.82 | met |
 | extractor settling W / L to 0.5 mV (us, signoff sim by hand) | 4-tick phases | 0.81 / 0.97 | 0.82 / 0.97 | 0.64 / 0.82 | 0.78 / 0.98 | met |
-| write pedestal eps (mV) | within +-1.5 | 0.85 | 1.30 | previous tree: -1.30 | 0.92 | met |
-| still pixel in T mode with the read kicks (mV) | within +-1.5 | previous tree: 0.52 | 0.34 | 0.84 | 0.90 (signoff sim, this tree) | met |
+| write pedestal eps (mV) | within +-1.5 | 0.85 | 1.30 | -1.31 | 0.92 | met |
+| still pixel in T mode with the read kicks (mV) | within +-1.5 | 0.53 | 0.27 | previous tree: 0.84 | 0.90 | met |
 | S droop over 1.25 ms, neighbours at the clamp (mV) | <= 2 | 0.02 | 0.12 | 0.05 | 0.06 | met |
 | PD swing under the clamp at 30 pA, 1.25 ms (mV) | >= 200 | 253 | 237 | 239 | 269 | met |
 | RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
-| comparator decision, 1 mV (ns) | <= 50 | 2.6 | 3.6 | 3.2 | 2.0 | met |
+| comparator decision, 1 mV (ns) | <= 50 | 2.2 | 3.2 | 2.6 | 1.8 | met |
+| comparator kick on a real VGA and thref: common mode (mV) / differential, input-referred (uV); trim off, -8, 0, +8 (signoff sim) | <= 55 / <= 250 | 9.31 / 22.3 | 7.64 / 17.1 | | | met where run |
+| cds: vo at the strobe against 12-tick phases (mV), kick (mV, uV), threshold less 40 mV (mV), whole pair, test path | 1 / 55, 250 / 1 (tt) | the CI log; earlier cuts: -25.8, 31.9, 765, no line | | | | pending |
 | test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
 | bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
 | group_flat_offset, extracted group before the isolboxes (not extractable since, pending), 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
 
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
-controls and the rppd strings; doc/failures.md). whole3 (I, T and C scenes at tt) runs in CI;
+controls and the rppd strings; doc/failures.md); cds, the pair without the logic, took 46 CPU-s
+per simulated us at tt before the test row's stacks. whole3 (I, T and C scenes at tt) and cds
+(every corner) run in CI;
 whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
 CI and run from `benches/long.toml`.
 
