@@ -28,6 +28,9 @@ Runs: one clean-clone run of `.ci/run` on this tree (`signoff run signoff/bectra
 block bench at tt, ss_hot, ss_cold and ff_cold, schematic), and the whole-pair runs by hand at tt
 where marked. The ext and ext + pixel rows (tie, kick, pixel_write, l_floor) are from `signoff
 sim` at the four corners after the L-phase floor change (F16); the whole-pair rows predate it.
+The table predates the threshold path's changes (comparator preamplifier and followers, the
+VGA's series-shunt-series switches, the extractor's ceiling, decoupling and test-row stacks);
+the section Threshold path and the README give this tree's figures where they were run.
 
 | block | figure | value | bench |
 |---|---|---|---|
