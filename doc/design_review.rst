@@ -430,7 +430,7 @@ outside CI for its CPU time.
      - The strobe rises on the strobe tick's falling edge, 125 ns after ca opens; the extractor's
        reads settle closer (loser ceiling, bias decoupling); the comparator has a static-tail
        preamplifier.
-     - ``cds`` (CI, every corner): settle, kick and threshold rows
+     - ``cds`` (CI at tt and ss_hot; ss_cold and ff_cold by make cds): settle, kick and threshold rows
    * - P1
      - A settle tick before the strobe puts the C-slot decision past 5 us.
      - blocks a row (settle_c)
@@ -445,11 +445,11 @@ outside CI for its CPU time.
      - settle bench (the column with its VGA, 4-tick against 12-tick phases): worst read 0.20 mV
        at ss_hot, 0.83 mV at ss_cold after the loser ceiling change; near-tie line creep is the
        limit (doc/failures.md).
-     - ``settle`` (CI, every corner, printed) and ``cds`` settle row: open
+     - ``settle`` (by signoff sim; printed figures, no row, so not run in CI) and ``cds`` settle row: open
    * - P3
      - The StrongARM's common-mode step reaches the summing nodes through Cf and turns
        differential on vthr's high tap impedance.
      - blocks the main figure
-     - Static-tail preamplifier in front of a small StrongARM.
+     - Static-tail preamplifier behind bootstrapped source followers, in front of a small StrongARM.
      - ``comp_kick`` (one comparator, real VGA and thref, trim off, -8, 0, +8) and ``cds``'s kick
-       rows (both columns, trim off), every corner in CI
+       rows (both columns, trim off), in CI at tt and ss_hot

@@ -58,7 +58,7 @@ sign-off.
 | RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
 | comparator decision, 1 mV (ns) | <= 50 | 2.2 | 3.2 | 2.6 | 1.8 | met |
 | comparator kick on a real VGA and thref: common mode (mV) / differential, input-referred (uV); trim off, -8, 0, +8 (signoff sim) | <= 55 / <= 250 | 9.31 / 22.3 | 7.64 / 17.1 | | | met where run |
-| cds: vo at the strobe against 12-tick phases (mV), kick (mV, uV), threshold less 40 mV (mV), whole pair, test path | 1 / 55, 250 / 1 (tt) | the CI log; earlier cuts: -25.8, 31.9, 765, no line | | | | pending |
+| cds: vo at the strobe against 12-tick phases (mV), kick (mV, uV), threshold less 40 mV (mV), whole pair, test path; in CI at tt and ss_hot | 1 / 55, 250 / 1 (tt) | the CI log; earlier cuts: -25.8, 31.9, 765, no line | | | | pending |
 | test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
 | bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
 | group_flat_offset, extracted group before the isolboxes (not extractable since, pending), 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
@@ -67,8 +67,7 @@ The whole column pair simulates with every block as transistors and the readout 
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
 controls and the rppd strings; doc/failures.md); cds, the pair without the logic, took 46 CPU-s
 per simulated us at tt before the test row's stacks. whole3 (I, T and C scenes at tt) and cds
-(every corner) run in CI;
-whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
+(tt and ss_hot) run in CI; whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
 CI and run from `benches/long.toml`.
 
 The datasheet is `doc/datasheet.md`; design failures met on the way are in `doc/failures.md`;
