@@ -242,6 +242,16 @@ said otherwise, schematic.
   StrongARM pair (4u/1u) also lifted the preamplifier's outputs by 0.65 V at the clock, above its
   own tail, and plain diode loads gave too little gain against the latch's offset; the sizes
   beside the devices are the ones that mended those.
+  Fix: bootstrapped PMOS source followers (own n-well on the source) and NMOS level-down
+  followers in front of the preamplifier, about 1 fF of load per side (160 fF before); the
+  comparator's current is 4.0 uA and its offset sigma 5.0 mV over 7 samples at tt (budget 6).
+- **The VGA's NMOS shunts overlapped the plate gates** (trim bench, tt): with the shunt on cab,
+  the untrimmed threshold read 38.76 mV. The shunts are PMOS gated by the phase itself, on only
+  below about 0.75 V, so they break before the plate gates make: 39.93 mV.
+- **Benches timed out under CI's load.** signoff's default time-out (30 minutes of wall time)
+  stopped vga_gain, tie and kick at ss_cold in a clean-clone run with ten ngspice processes on
+  eight cores. Every deck bench now has a 90-minute time-out, and cds runs in CI at tt and
+  ss_hot only.
 - **The comparator decided on its own clock edge while ca opened.** The strobe now rises on the
   strobe tick's falling edge, 125 ns after ca (cb in I mode) opens, and falls with the tick
   (readout, and every PWL bench that copies its timing).
