@@ -20,7 +20,7 @@ include mk/*.mk
 build: rtl-cosim gds
 
 demo: build
-	signoff sim $(CONFIG) whole3 --corner tt
+	signoff sim $(LONG) whole3 --corner tt
 
 scenes:
 	$(PYTHON) benches/scenes.py
@@ -38,10 +38,10 @@ signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml|*/work-*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-BENCHES = whole3 trim vga_gain vga_loop bias_start noise tie pixel_write \
+BENCHES = trim vga_gain vga_loop bias_start noise tie pixel_write \
           ls_rst clamp comp tsrc logic kick pixel_droop cds settle comp_kick
 LONG    ?= benches/long.toml
-LONG_BENCHES = whole_c seq offset pd_cap l_floor
+LONG_BENCHES = whole3 whole_c seq offset pd_cap l_floor
 .PHONY: $(BENCHES) $(LONG_BENCHES)
 $(BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -66,8 +66,8 @@ sign-off.
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
 controls and the rppd strings; doc/failures.md); cds, the pair without the logic, took 46 CPU-s
-per simulated us at tt before the test row's stacks. whole3 (I, T and C scenes at tt) and cds
-(tt and ss_hot) run in CI; whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
+per simulated us at tt before the test row's stacks. cds (tt and ss_hot) runs in CI; whole3 (I, T and C
+scenes at tt, now about 2.5 times its former CPU time), whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
 CI and run from `benches/long.toml`.
 
 The datasheet is `doc/datasheet.md`; design failures met on the way are in `doc/failures.md`;
@@ -79,7 +79,7 @@ the review of the plan and the bench covering each finding are in `doc/design_re
 Two commands do all set-up on a fresh machine with the kit under `$PDK_ROOT` and the tools below:
 
     make demo     # the whole column pair at typical: I, T and C scenes with the readout logic
-                  # (three ngspice runs in parallel, about 2 hours of CPU)
+                  # (three ngspice runs in parallel, several CPU-hours)
     make test     # the project's tests: measurement code (pytest) and the readout's logic bench
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`. `make BENCH` runs one
