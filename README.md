@@ -39,7 +39,7 @@ sign-off.
 | vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 77.0 / 70.6 | 79.6 / 71.4 | 78.9 / 70.9 | 74.0 / 69.7 | met |
 | bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
-| main_tt (wrong outcomes, whole3) | 0 | previous tree: 3 (I segment 1, vmin 16.8 mV above the lowest input at 1.3 V of exposure; T segment 2, the threshold reads about 13 mV high; C 0); this tree: the CI log | | | | unmet: pending |
+| main_tt (wrong outcomes, whole3) | 0 | clean-clone run of e8c34c9 (scored by hand from its run folders): I segment 3 (vmin 17.7 mV above the lowest input at 1.3 V of exposure; a dark row after a bright one over its intent), C segment 0, T segment unfinished; I 3258 and C 2724 CPU-s; now outside CI (benches/long.toml) | | | | unmet: pending |
 | seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
 | main_all, settle_c, power | | whole_c outside CI | | | | pending |
 | offset_untrim, thr_err_trim_tr (mV) | +-20 (3 sigma) / +-8 | nominal sample only (signoff sim, before the VGA's series-shunt-series switches): +1.08 / -4.82; test path 46.02, normal path 41.08, path_diff +4.95 (limit +-0.5) | | | | pending (outside CI) |
