@@ -248,6 +248,10 @@ said otherwise, schematic.
 - **The VGA's NMOS shunts overlapped the plate gates** (trim bench, tt): with the shunt on cab,
   the untrimmed threshold read 38.76 mV. The shunts are PMOS gated by the phase itself, on only
   below about 0.75 V, so they break before the plate gates make: 39.93 mV.
+- **The whole pair became 2.5 times as expensive** (clean-clone CI run of e8c34c9, whole3 at tt:
+  I segment 3258 CPU-s, C 2724, against 1319 and 1010 before). Cause suspected, not measured: the
+  test row's 360 stack devices and their internal nodes, with the comparator's followers. whole3
+  moved to benches/long.toml so that CI stays inside 120 minutes; main_tt is listed.
 - **Benches timed out under CI's load.** signoff's default time-out (30 minutes of wall time)
   stopped vga_gain, tie and kick at ss_cold in a clean-clone run with ten ngspice processes on
   eight cores. Every deck bench now has a 90-minute time-out, and cds runs in CI at tt and
