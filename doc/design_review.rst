@@ -16,7 +16,7 @@ have no row here yet (listed in signoff/pending).
 Each row names the failing case in short, its severity, the fix in the design and the bench or run
 that covers it, with its status in this tree. "Open" means the covering bench is not built or not
 yet run at every corner it needs; such rows stand in ``signoff/pending``. "By hand" means a long
-bench of ``benches/long.toml`` (make whole_c, make seq, make offset; whole3 now runs in CI),
+bench of ``benches/long.toml`` (make demo or make whole3, make whole_c, make seq, make offset),
 outside CI for its CPU time.
 
 .. list-table::
@@ -413,7 +413,7 @@ outside CI for its CPU time.
        identical. The vga_gain bench's hold case (200 mV on an open input while its bank floats)
        reads under 0.02 mV on the old cell and on the new one, so the off switch alone does not
        explain M1; the rest is found in the whole path (M13, P2).
-     - ``vga_gain`` float_err (tt); ``cds`` threshold and ``whole3`` T segment (CI): open, see
+     - ``vga_gain`` float_err (tt); ``cds`` threshold (CI) and ``whole3`` T segment (benches/long.toml): open, see
        signoff/pending
    * - M2
      - The test path has never been compared with the normal path; ``seq``'s half-LSB ramp reads
