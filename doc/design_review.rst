@@ -394,7 +394,7 @@ outside CI for its CPU time.
      - Open. A replay of the recorded controls and extractor outputs onto the VGA gives about
        7 mV of it: the summing nodes' common mode moves at the W_ref and L_ref steps and the
        floating side-B plate follows it less than its twin (doc/failures.md).
-     - ``whole3`` T segment (CI); ``offset`` (outside CI) for the C-mode normal path
+     - ``whole3`` T segment (benches/long.toml); ``offset`` (outside CI) for the C-mode normal path
    * - W7
      - F16's fix puts the L-phase max-selector followers in an isolated p-well (one isolbox a
        column); signoff reads no isolbox in the group's schematic and Magic extracts none, so the
