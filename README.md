@@ -37,7 +37,7 @@ sign-off.
 | trim_step (mV) | <= 3.2 | 3.1049 | 3.1079 | 3.1053 | 3.0990 | met |
 | gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | 0.23 / 0.08 / -0.05 / -0.07 | -0.33 / -0.20 / -0.15 / -0.06 | timed out in that run (30 min, since raised) | -0.53 / 0.06 / 0.02 / 0.03 | met where run |
 | vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 77.0 / 70.6 | 79.6 / 71.4 | 78.9 / 70.9 | 74.0 / 69.7 | met |
-| bias_start (us) | <= 20 | 0 | 0 | 0 | 0 | met |
+| bias_start, supply ramped over 100 us (us) | <= 20 | 0 | 0 | 0 | 0 | met; after a 1 us ramp from 0 V (both columns' 2 pF decoupling on vbn and vbp, by hand) the unit currents come within 5% at 14.4 / 18.3 / 17.1 / 11.3 us, inside the row |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
 | main_tt (wrong outcomes, whole3) | 0 | clean-clone run of e8c34c9 (scored by hand from its run folders): I segment 3 (vmin 17.7 mV above the lowest input at 1.3 V of exposure; a dark row after a bright one over its intent), C segment 0, T segment unfinished; I 3258 and C 2724 CPU-s; now outside CI (benches/long.toml) | | | | unmet: pending |
 | seq_code (codes) | within +-1 | no figure (by hand): the sequencer is not done in 48 us | | | | pending |
@@ -59,7 +59,7 @@ sign-off.
 | comparator decision, 1 mV (ns) | <= 50 | 2.2 | 3.2 | 2.6 | 1.8 | met |
 | comparator kick on a real VGA and thref: common mode (mV) / differential, input-referred (uV); trim off, -8, 0, +8 (signoff sim) | <= 55 / <= 250 | 9.31 / 22.3 | 7.64 / 17.1 | | | met where run |
 | cds: vo at the strobe against 12-tick phases (mV), kick (mV, uV), threshold less 40 mV (mV), whole pair, test path; in CI at tt and ss_hot | 1 / 55, 250 / 1 (tt) | the CI log; earlier cuts: -25.8, 31.9, 765, no line | | | | pending |
-| test source LSB (mV) / INL (LSB) / settling (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | met |
+| test source LSB (mV) / INL (LSB) / settling with 100 fF on base and step (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | LSB and INL met; settling met on 100 fF only: with both columns' test rows on base and step (a much larger load) the source misses the 0.5 us row (pending) |
 | bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
 | group_flat_offset, extracted group before the isolboxes (not extractable since, pending), 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
 

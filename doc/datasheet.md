@@ -49,7 +49,7 @@ the section Threshold path and the README give this tree's figures where they we
 | vga | input-referred noise (.noise estimate: ngspice has no periodic noise analysis) | 1.80 to 2.11 mV rms | noise |
 | vga + thref | trim reach / largest step (675-unit string, four corners) | -24.67 to -24.87 .. +24.73 to +24.87 mV / 3.106 to 3.116 mV | trim |
 | comp | decision for 1 mV | 2.0 to 3.6 ns | comp |
-| tsrc | LSB / INL / settling to 0.1 LSB | 2.4961 to 2.4976 mV / 3e-5 LSB / 0.12 us | tsrc |
+| tsrc | LSB / INL / settling to 0.1 LSB with 100 fF on base and step | 2.4961 to 2.4976 mV / 3e-5 LSB / 0.12 us (with both columns' test rows on base and step the source misses the 0.5 us row) | tsrc |
 | ls_rst | to within 10 mV of VAB / VAB bump | 2.4 to 3.7 ns / 6.2 to 13.5 mV | ls_rst |
 | readout | Icarus bench checks / unknown outputs after reset | 0 failed / 0 | logic |
 | whole pair, I mode (tt) | VGA output at gain 1 linear (within 30 mV + 3%) up to | 1347 mV of intensity | whole3 I segment, by hand, schematic |

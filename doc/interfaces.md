@@ -37,7 +37,7 @@ pixel  pd pdr b bb vn vp rst sp mod seln selpb vrst vdd vss
 ext    b0 bb0 b1 bb1 vn vp vmax vmin phw phwb phl phlb wr wrb tseln tselpb tstep tbase vbn vbp pe0 pe0b pe1 pe1b vdd vss
 bias   vbn vbp vab vdd vss
 ota    inp inn outp outn cmref vbn vbp vdd vss az azb
-vga    vmax vmin outp outn az azb ca cab cb cbb cx cxb thp thpb g0 g0b g1 g1b vthr vtlo vtrim vmid vbn vbp vdd vss
+vga    vmax vmin outp outn az azb ca cab cb cbb thp thpb g0 g0b g1 g1b vthr vtlo vtrim vmid vbn vbp vdd vss
 thref  vref thr0 thr0b thr1 thr1b thr2 thr2b thr3 thr3b ta0 ta0b ta1 ta1b ta2 ta2b ta3 ta3b tb0 tb0b tb1 tb1b tb2 tb2b tb3 tb3b tena tenab tenb tenbb vthr vtlo vtrima vtrimb vmid vdd vss
 comp   inp inn clk clkb q qb vbp vdd vss
 tsrc   vrst c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b half halfb en enb base step vdd vss
@@ -68,8 +68,8 @@ b0) and tbase (line bb0), selects tseln / tselpb. vmax and vmin hold their last 
 phase is off (the VGA samples them only in their own phase).
 
 `vga`: bottom-plate SC CDS around `ota`; one cmim unit (~25 fF); Cf = 1 unit, Cs = 1, 2, 4, 8 units
-by g<1:0> (00 -> 1, 01 -> 2, 10 -> 4, 11 -> 8); side A (Cs_A) samples vmax (ca) or vmin (cx, I
-mode), side B samples vmin (cb). az: OTA auto-zero and Cf reset. thp: threshold cap (1 unit) steps
+by g<1:0> (00 -> 1, 01 -> 2, 10 -> 4, 11 -> 8); side A (Cs_A) samples vmax (ca), side B samples
+vmin (cb). In I mode side B works alone (vmin_sig and vmin_ref through cb) and side A is idle. az: OTA auto-zero and Cf reset. thp: threshold cap (1 unit) steps
 vtlo -> vthr and trim cap (1 unit) steps vmid -> vtrim during the transfer. Output after the
 transfer: outp - outn = alpha * ((vmax_ref - vmin_ref) - (vmax_sig - vmin_sig))... with the sign
 chosen so that a contrast above threshold drives outp - outn positive and the comparator fires.
