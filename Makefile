@@ -39,7 +39,7 @@ signoff: build
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 BENCHES = trim vga_gain vga_loop bias_start noise tie pixel_write \
-          ls_rst clamp comp tsrc logic kick pixel_droop cds settle comp_kick
+          ls_rst clamp comp tsrc logic kick pixel_droop cds settle comp_kick trim_pair gain_col
 LONG    ?= benches/long.toml
 LONG_BENCHES = whole3 whole_c seq offset pd_cap l_floor
 .PHONY: $(BENCHES) $(LONG_BENCHES)
