@@ -83,7 +83,7 @@ VDD_CTRL = ["phw", "phl", "wr", "tseln", "tselp", "az", "ca", "cb", "thp", "clk"
             "c0", "c1", "c2", "c3", "c4", "half", "en",
             "thr0", "thr1", "thr2", "thr3", "ta0", "ta1", "ta2", "ta3", "tb0", "tb1", "tb2", "tb3",
             "tena", "tenb"]
-LATE_RISE = ["clk"]      # rises on the strobe tick's falling edge
+LATE_RISE = ["clk", "ca", "cb", "thp"]   # rise on their first tick's falling edge (rtl/readout.sv)
 VDD_SINGLE = ["sp0", "sp1", "sp2", "sp3", "mod"]         # no complement in use
 VDDL_CTRL = ["rst0", "rst1", "rst2", "rst3", "rst_ab"]
 PDS = ["pd00", "pd10", "pd20", "pd30", "pd01", "pd11", "pd21", "pd31"]
@@ -198,8 +198,8 @@ def pwl(points):
 
 def wave(ticks, name, hi, late=None):
     """PWL points of one control: level changes at tick boundaries with EDGE ramps.  A change to
-    level `late` comes half a tick later (the comparator clock rises on the strobe tick's
-    falling edge, as in rtl/readout.sv)."""
+    level `late` comes half a tick later (the comparator clock, ca, cb and thp rise on their
+    first tick's falling edge, as in rtl/readout.sv)."""
     lv = {0: "0", 1: f"{{{hi}}}"}
     pts = [(0.0, lv[ticks[0][name]])]
     prev = ticks[0][name]

@@ -3,7 +3,8 @@
 * one state: power-up, an auto-zero burst and a priming slot of 4-tick phases, then the measured
 * slot. Each copy: the column's ext, vga and comp (ext's supply metered), rows 0 and 1 of pixels,
 * rows124, the product's bias, gain 4, threshold taps from fixed sources, controls at vdd levels
-* through 1 kohm with 2 ns edges as rtl/readout.sv drives them in a C slot, PD and S levels
+* through 1 kohm with 2 ns edges as rtl/readout.sv drives them in a C slot (ca and cb move with phw
+* and phl here, half a tick before the readout closes them), PD and S levels
 * through 10 kohm, stepped to the reference levels when the reset phase starts.
 *   slot              pd0   s0    pd1   s1
 *   priming  sig      1.432 1.428 1.430 1.431

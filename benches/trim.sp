@@ -14,10 +14,12 @@ Vref vrefs 0 1.2
 Rref vrefs vref 10
 Cref vref 0 5p
 
-* ---- C-mode slot of 16 ticks as the readout drives it, repeated: sel, W_sig 3 (az ca), L_sig 3
-* (az cb), reset 2 (az held through its first tick), L_ref 3 (cb), W_ref 3 (ca thp), strobe (thp;
+* ---- C-mode slot of 16 ticks in the readout's phase order, repeated: sel, W_sig 3 (az ca), L_sig
+* 3 (az cb), reset 2 (az held through its first tick), L_ref 3 (cb), W_ref 3 (ca thp), strobe (thp;
 * ca opened on its rising edge, clk on its falling edge, half a tick later, as rtl/readout.sv);
-* 3 us of az pulses first for the SC CMFB. Controls through 2 kohm, 2 ns edges.
+* ca, cb and thp close on tick edges here, half a tick before the readout closes them (the pair
+* in the readout's own sequence is benches/pairseq.py). 3 us of az pulses first for the SC CMFB.
+* Controls through 2 kohm, 2 ns edges.
 Vaz az_s 0 pwl(0u {vdd} 0.25u {vdd} 0.252u 0 0.5u 0 0.502u {vdd} 0.75u {vdd} 0.752u 0 1u 0 1.002u {vdd} 1.25u {vdd} 1.252u 0 1.5u 0 1.502u {vdd} 1.75u {vdd} 1.752u 0 2u 0 2.002u {vdd} 2.25u {vdd} 2.252u 0 2.5u 0 2.502u {vdd} 2.75u {vdd} 2.752u 0 3.1u 0 3.25u 0 3.252u {vdd} 5u {vdd} 5.002u 0 7.1u 0) r=3.1u
 Raz az_s az 2k
 Vazb azb_s 0 pwl(0u 0 0.25u 0 0.252u {vdd} 0.5u {vdd} 0.502u 0 0.75u 0 0.752u {vdd} 1u {vdd} 1.002u 0 1.25u 0 1.252u {vdd} 1.5u {vdd} 1.502u 0 1.75u 0 1.752u {vdd} 2u {vdd} 2.002u 0 2.25u 0 2.252u {vdd} 2.5u {vdd} 2.502u 0 2.75u 0 2.752u {vdd} 3.1u {vdd} 3.25u {vdd} 3.252u 0 5u 0 5.002u {vdd} 7.1u {vdd}) r=3.1u

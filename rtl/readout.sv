@@ -302,6 +302,7 @@ module readout (
   ph_t        nph;
   logic       act, pix, sig, w_on, l_on, rs_on, az_run;
   logic       stb, stb_half;
+  logic       ca_q, cb_q, thp_q, ca_h, cb_h, thp_h;
   logic [3:0] rows, rrows;
   always_comb begin
     act = (n_st == S_RUN);
@@ -335,7 +336,7 @@ module readout (
       gcnt <= '0; fstart <= 1'b0; pe <= 2'b00;
       rst <= '0; rst_ab <= 1'b0; sp <= '0; seln <= '0; selp <= '0; mod <= 1'b0;
       phw <= 1'b0; phl <= 1'b0; wr <= 1'b0; tseln <= 1'b0; tselp <= 1'b0;
-      ca <= 1'b0; cb <= 1'b0; az <= 1'b0; thp <= 1'b0; stb <= 1'b0;
+      ca_q <= 1'b0; cb_q <= 1'b0; az <= 1'b0; thp_q <= 1'b0; stb <= 1'b0;
       code <= '0; half <= 1'b0; tsrc_en <= 1'b0;
     end else begin
       st <= n_st; m <= n_m; tick <= n_tick; row <= n_row; pb <= n_pb; prime <= n_prime;
@@ -358,10 +359,10 @@ module readout (
       phl <= l_on;
       wr <= (nph == P_WRITE);
       // I mode: side B samples vmin_sig and vmin_ref, side A idle
-      ca <= (n_m != M_I) && w_on;
-      cb <= l_on;
+      ca_q <= (n_m != M_I) && w_on;
+      cb_q <= l_on;
       az <= az_run || ((n_st == S_PRIME) && !n_tick[0]);
-      thp <= (nph == P_WREF) || ((n_m == M_I) && (nph == P_LREF)) || (nph == P_STROBE);
+      thp_q <= (nph == P_WREF) || ((n_m == M_I) && (nph == P_LREF)) || (nph == P_STROBE);
       stb <= (nph == P_STROBE);
       pe[0] <= act && (nph != P_RSTPD) && (!pix || rows[0] || rows[2]);
       pe[1] <= act && (nph != P_RSTPD) && pix && (rows[1] || rows[3]);
@@ -376,11 +377,19 @@ module readout (
   end
 
   // strobe on the second half of the strobe tick: ca (cb in I) opened on its rising edge, and
-  // the comparator resets on the edge that ends it, with the other controls
+  // the comparator resets on the edge that ends it, with the other controls.
+  // ca, cb and thp close half a tick into their phase and open on the tick's edge: a bank or
+  // plate that opens on an edge is off before the next one closes and kicks the summing nodes.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) stb_half <= 1'b0;
-    else stb_half <= stb;
+    if (!rst_n) begin
+      stb_half <= 1'b0; ca_h <= 1'b0; cb_h <= 1'b0; thp_h <= 1'b0;
+    end else begin
+      stb_half <= stb; ca_h <= ca_q; cb_h <= cb_q; thp_h <= thp_q;
+    end
   end
   assign clk_cmp = stb & stb_half;
+  assign ca = ca_q & ca_h;
+  assign cb = cb_q & cb_h;
+  assign thp = thp_q & thp_h;
 
 endmodule

@@ -187,10 +187,13 @@ module tb_readout;
     expect_bits("phw", phw, ph == "W" || ph == "w" || ph == "P");
     expect_bits("phl", phl, ph == "L" || ph == "l");
     expect_bits("wr", wr, ph == "P");
-    expect_bits("ca", ca, (ph == "W" || ph == "w") && cm != M_I);
-    expect_bits("cb", cb, ph == "L" || ph == "l");
+    // ca, cb and thp close at the falling edge of their phase's first tick, where this check
+    // still sees them open (their edges are checked below)
+    expect_bits("ca", ca, (ph == "W" || ph == "w") && cm != M_I && pv == ph);
+    expect_bits("cb", cb, (ph == "L" || ph == "l") && pv == ph);
     expect_bits("az", az, ph == "W" || ph == "L" || tail);
-    expect_bits("thp", thp, ph == "w" || ph == "K" || (ph == "l" && cm == M_I));
+    expect_bits("thp", thp, (ph == "w" && pv == "w") || ph == "K" ||
+                            (ph == "l" && cm == M_I && pv == "l"));
     // clk_cmp rises in the middle of the strobe tick and falls at its end (checked below)
     expect_bits("clk_cmp", clk_cmp, 0);
     expect_bits("pe", pe, (ph == "Q") ? 2'b00 : !pix ? 2'b01 : {rows[1] | rows[3], rows[0] | rows[2]});
@@ -253,6 +256,18 @@ module tb_readout;
   end
   always @(negedge clk_cmp)
     if ($realtime != t_clk_rise) fail("clk_cmp falls off the tick's rising edge");
+
+  // ---- sampling and threshold switches: closed half a tick into a phase, opened on a tick's
+  // rising edge, so that a bank that opens is off before the next one closes
+  int n_late_close = 0;
+  always @(posedge ca or posedge cb or posedge thp)
+    if (rst_n) begin
+      n_late_close++;
+      if ($realtime - t_clk_rise != TICK / 2)
+        fail($sformatf("ca, cb or thp closes %0.0f ns into its tick", $realtime - t_clk_rise));
+    end
+  always @(negedge ca or negedge cb or negedge thp)
+    if (rst_n && $realtime != t_clk_rise) fail("ca, cb or thp opens off the tick's rising edge");
 
   // ---- event outputs, one tick after the strobe
   logic       ev_pending = 1'b0, pend_masked;
@@ -516,6 +531,7 @@ module tb_readout;
              n_ticks, n_strobes, n_bursts, n_cpairs, n_refs, n_ramps);
     if (n_clk_cmp != n_strobes)
       fail($sformatf("%0d comparator clocks for %0d strobes", n_clk_cmp, n_strobes));
+    if (n_late_close < n_strobes) fail($sformatf("%0d switch closings for %0d strobes", n_late_close, n_strobes));
     $display("# RST lines rising on one edge: at most %0d", max_rise);
     $display("failures = %0d", failures);
     $display("unknown_after_reset = %0d", unknown_after_reset);
