@@ -46,6 +46,21 @@ XCcm2 cmref vss cap_cmim w=4.03u l=4.03u
 XCcm3 cmref vss cap_cmim w=4.03u l=4.03u
 XCcm4 cmref vss cap_cmim w=4.03u l=4.03u
 
+* input hold caps: 4 units on each input define the node that the sampling switches open on, so
+* that their channel charge splits alike whatever drives vmax and vmin, and damp the extractor's
+* release of its outputs on the same clock edge (vmax falls ~170 mV within 5 ns with no cap).
+* Gain error at gain 1 without them +3.0 % on a 50 kohm source and +3.8 % on ext, with them -0.5
+* and -0.1 % (the readout's sequence through ls_up, tt); 8 units read -0.6 and -1.0 % at gain 1
+* and 8 on ext.
+XCix0 vmax vss cap_cmim w=4.03u l=4.03u
+XCix1 vmax vss cap_cmim w=4.03u l=4.03u
+XCix2 vmax vss cap_cmim w=4.03u l=4.03u
+XCix3 vmax vss cap_cmim w=4.03u l=4.03u
+XCin0 vmin vss cap_cmim w=4.03u l=4.03u
+XCin1 vmin vss cap_cmim w=4.03u l=4.03u
+XCin2 vmin vss cap_cmim w=4.03u l=4.03u
+XCin3 vmin vss cap_cmim w=4.03u l=4.03u
+
 * feedback caps (top plate on the summing node)
 XCfa xa outp cap_cmim w=4.03u l=4.03u
 XCfb xb outn cap_cmim w=4.03u l=4.03u
