@@ -12,7 +12,8 @@ clamps, the pixel's capacitances, the 17-level trim, az-pulse priming) were revi
 who saw only the specification, the plan and a list of those changes: findings Q1 to Q6, by
 reading and hand calculation. The review of the second landing gave M1 to M13, and the review of the plan's
 revision 5 N1 to N5 and P1 to P3; the rows below cover M1, M2, M13 and P1 to P3; M3 to M12 and N1 to N5
-have no row here yet (listed in signoff/pending).
+have no row here yet (listed in signoff/pending). D1 and D2 were found by driving the pair's VGAs
+with the readout's own sequence through the level shifters.
 Each row names the failing case in short, its severity, the fix in the design and the bench or run
 that covers it, with its status in this tree. "Open" means the covering bench is not built or not
 yet run at every corner it needs; such rows stand in ``signoff/pending``. "By hand" means a long
@@ -430,7 +431,7 @@ outside CI for its CPU time.
      - The strobe rises on the strobe tick's falling edge, 125 ns after ca opens; the extractor's
        reads settle closer (loser ceiling, bias decoupling); the comparator has a static-tail
        preamplifier.
-     - ``cds`` (CI at tt and ss_hot; ss_cold and ff_cold by make cds): settle, kick and threshold rows
+     - ``cds`` (CI at tt; ss_hot, ss_cold and ff_cold by make cds): settle, kick and threshold rows
    * - P1
      - A settle tick before the strobe puts the C-slot decision past 5 us.
      - blocks a row (settle_c)
@@ -452,4 +453,16 @@ outside CI for its CPU time.
      - blocks the main figure
      - Static-tail preamplifier behind bootstrapped source followers, in front of a small StrongARM.
      - ``comp_kick`` (one comparator, real VGA and thref, trim off, -8, 0, +8) and ``cds``'s kick
-       rows (both columns, trim off), in CI at tt and ss_hot
+       rows (both columns, trim off), in CI at tt
+   * - D1
+     - In the readout's own sequence cb opened as ca and thp closed: trim charge reached side B's
+       sample (reach -21.9 / +23.5 mV, ff_cold).
+     - blocks a row
+     - ca, cb and thp close half a tick into their phase.
+     - ``trim_pair`` reach rows, every corner in CI
+   * - D2
+     - VGA inputs of a few fF: the gain follows the driver (+3.8 % at gain 1 on ext, which
+       releases vmax on the sampling edge).
+     - blocks a row
+     - 4 cmim units on each VGA input.
+     - ``gain_col`` rows (CI at ss_cold; other corners by make, signoff/pending)

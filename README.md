@@ -35,7 +35,9 @@ sign-off.
 |---|---|---|---|---|---|---|
 | trim_span_lo / trim_span_hi (mV) | <= -24 / >= 24 | -24.815 / 24.829 | -24.848 / 24.848 | -24.827 / 24.831 | -24.667 / 24.721 | met |
 | trim_step (mV) | <= 3.2 | 3.1049 | 3.1079 | 3.1053 | 3.0990 | met |
-| gain_err_g1 / g2 / g4 / g8 (%) | within +-2 | 0.23 / 0.08 / -0.05 / -0.07 | -0.33 / -0.20 / -0.15 / -0.06 | timed out in that run (30 min, since raised) | -0.53 / 0.06 / 0.02 / 0.03 | met where run |
+| gain_err_g1 / g2 / g4 / g8 (%, vga_gain) | within +-2 | previous tree: 0.23 / 0.08 / -0.05 / -0.07 | previous tree: -0.33 / -0.20 / -0.15 / -0.06 | signoff sim: 0.01 / -0.01 / -0.08 / -0.11 | signoff sim: -0.86 / -0.12 / -0.08 / -0.02 | met where run |
+| trim reach in the pair, both columns, the readout's C-mode sequence through the pair's level shifters (trim_pair_lo / trim_pair_hi, mV, signoff sim) | <= -24 / >= 24 | -24.809 / 24.835 | -24.729 / 24.833 | -24.716 / 24.786 | -24.797 / 24.802 | met (tt and ff_cold at reltol 2e-5, ss_hot and ss_cold at 1e-4; CI reruns all four at 2e-5) |
+| VGA gain error in the column, driven by its own ext in the readout's test sequence, gain 1 / 2 / 4 / 8 (gain_col, %, signoff sim) | within +-2 | -0.11 / 0.04 / -0.17 / -0.11 | 0.50 / 0.01 / 0.35 / 1.36 | not finished (over 100 CPU-min) | -0.21 / 0.46 / 0.26 / 1.13 | met where run; CI at ss_hot, other corners by make gain_col (pending) |
 | vga_pm / cmfb_pm (deg) | >= 55 / >= 45 | 77.0 / 70.6 | 79.6 / 71.4 | 78.9 / 70.9 | 74.0 / 69.7 | met |
 | bias_start, supply ramped over 100 us (us) | <= 20 | 0 | 0 | 0 | 0 | met; after a 1 us ramp from 0 V (both columns' 2 pF decoupling on vbn and vbp, by hand) the unit currents come within 5% at 14.4 / 18.3 / 17.1 / 11.3 us, inside the row |
 | logic_reset (unknown outputs) | 0 | 0 | | | | met |
@@ -58,7 +60,7 @@ sign-off.
 | RST driver to VAB (ns) / VAB bump (mV) | <= 20 / <= 20 | 2.7 / 10.3 | 3.9 / 6.6 | 3.5 / 6.2 | 2.2 / 14.9 | met |
 | comparator decision, 1 mV (ns) | <= 50 | 2.2 | 3.2 | 2.6 | 1.8 | met |
 | comparator kick on a real VGA and thref: common mode (mV) / differential, input-referred (uV); trim off, -8, 0, +8 (signoff sim) | <= 55 / <= 250 | 9.31 / 22.3 | 7.64 / 17.1 | | | met where run |
-| cds: vo at the strobe against 12-tick phases (mV), kick (mV, uV), threshold less 40 mV (mV), whole pair, test path; in CI at tt and ss_hot | 1 / 55, 250 / 1 (tt) | the CI log; earlier cuts: -25.8, 31.9, 765, no line | | | | pending |
+| cds: vo at the strobe against 12-tick phases (mV), kick (mV, uV), threshold less 40 mV (mV), whole pair, test path; in CI at tt | 1 / 55, 250 / 1 (tt) | the CI log; earlier cuts: -25.8, 31.9, 765, no line | | | | pending |
 | test source LSB (mV) / INL (LSB) / settling with 100 fF on base and step (us) | 2.5 +-1% / 0.25 / 0.5 | 2.4971 / 8e-7 / 0.107 | 2.4967 / 3e-5 / 0.118 | 2.4971 / 8e-7 / 0.119 | 2.4972 / 6e-6 / 0.096 | LSB and INL met; settling met on 100 fF only: with both columns' test rows on base and step (a much larger load) the source misses the 0.5 us row (pending) |
 | bias current (uA) | <= 5 | 2.71 | 2.70 | 2.22 | 2.98 | met |
 | group_flat_offset, extracted group before the isolboxes (not extractable since, pending), 3 sigma of 12 samples (mV, stretch, `signoff run signoff/group.toml`, 38 min on two cores) | <= 10 | 9.04 | 5.12 | 8.17 | 13.38 | missed at ff_cold: pending |
@@ -66,7 +68,7 @@ sign-off.
 The whole column pair simulates with every block as transistors and the readout logic in
 d_cosim at about 40 to 60 CPU-s per simulated us (the cost follows the clock edges that switch
 controls and the rppd strings; doc/failures.md); cds, the pair without the logic, took 46 CPU-s
-per simulated us at tt before the test row's stacks. cds (tt and ss_hot) runs in CI; whole3 (I, T and C
+per simulated us at tt before the test row's stacks. cds (tt) runs in CI, as do trim_pair (every corner) and gain_col (ss_cold), the pair's VGAs in the readout's own sequence; whole3 (I, T and C
 scenes at tt, now about 2.5 times its former CPU time), whole_c and seq (every corner) and the offset bench (12 samples at every corner) are too long for
 CI and run from `benches/long.toml`.
 

@@ -73,12 +73,18 @@ normal path through the pixels) and by the whole3 T segment. They do not agree y
 | comparator kick, one comparator on a real VGA and thref (tt / ss_hot) | common mode 9.31 / 7.64 mV, differential 22.3 / 17.1 uV input-referred | comp_kick, signoff sim, schematic |
 | comparator input load, per side (tt) | about 1 fF differential (160 fF with the preamplifier alone) | AC of the comparator, scratch, schematic |
 | comparator offset (tt, 7 mismatch samples) | sigma 5.0 mV at its input (budget 6) | comp, scratch mismatch runs, schematic |
+| trim reach in the pair, both columns, the readout's own C-mode sequence through the pair's level shifters, 50 kOhm sources (tt / ss_hot / ss_cold / ff_cold) | -24.81..+24.84 / -24.73..+24.83 / -24.72..+24.79 / -24.80..+24.80 mV, steps at the ends and around level 0 3.09 to 3.11 mV (tt, ff_cold); threshold at level 0 40.2 mV, gain 3.99 to 4.00 | trim_pair, signoff sim, schematic (tt and ff_cold at reltol 2e-5, ss_hot and ss_cold at 1e-4) |
+| VGA gain error in the column driven by its own ext, the readout's test sequence, gain 1 / 2 / 4 / 8 (tt; ss_hot; ff_cold) | -0.11 / +0.04 / -0.17 / -0.11 %; +0.50 / +0.01 / +0.35 / +1.36 %; ff_cold -0.21 / +0.46 / +0.26 / +1.13 % | gain_col, signoff sim, schematic |
 | cds (whole pair, tt) | see the CI log; with the preamplifier before its followers: settle -25.8 mV at vo, kick 765 uV, common-mode step 31.9 mV, no line through codes 15 and 17 | cds, signoff sim, schematic |
 
 The comparator now fires on the strobe tick's falling edge, 125 ns after ca (cb in I mode) has
 opened, so it decides on a held VGA output; a preamplifier with a static tail behind bootstrapped
 source followers keeps the StrongARM's kick off the VGA outputs. The test row's NMOS inputs are
-ten stacks of ten pixel-size units each, so that the test step is read with a pixel's gain.
+ten stacks of ten pixel-size units each, so that the test step is read with a pixel's gain. The
+VGA's sampling switches and the threshold and trim plates close half a tick into their phase and
+open on the tick's edge, so that a bank that opens is off before the next one closes; each VGA
+input carries 4 cmim units (100 fF) to vss, so that the switches open on a defined node whatever
+drives it.
 
 ## Drawn group
 
@@ -182,10 +188,12 @@ other runs sharing the machine.
 
 | bench | what | CPU time | in CI |
 |---|---|---|---|
-| trim | 20-slot transient, 20-tick slots | 7 to 9.5 min a corner | yes |
+| trim | 20-slot transient, 16-tick slots, reltol 2e-5 | 15.7 CPU-min at tt (signoff sim, this machine loaded) | yes |
+| trim_pair | both columns' VGAs, thref, bias and level shifters, 15 slots of the readout's sequence | 13 to 20 CPU-min a corner | yes |
+| gain_col | both columns with ext, 13 test slots | about 27 CPU-s per simulated us, 180 to 190 CPU-s a slot, 40 to 60 CPU-min a corner | ss_cold only (make gain_col) |
 | vga_gain | two CDS cycles a gain, reltol 1e-5 | 3 to 4 min a corner | yes |
 | other block benches | | 2 s to 1 min a corner | yes |
-| whole3 | I 45.2 us, T 94.4 us, C 35.4 us, in parallel | about 60 to 75 CPU-s per simulated us at tt with the two-branch divider and other runs on the machine (I segment 52 CPU-min); about 45 with the 675-unit string on a quieter machine | yes |
+| whole3 | I 45.2 us, T 94.4 us, C 35.4 us, in parallel | about 60 to 75 CPU-s per simulated us at tt with the two-branch divider and other runs on the machine (I segment 52 CPU-min); about 45 with the 675-unit string on a quieter machine | no (make demo) |
 | seq | 48 us, test mode | about 45 CPU-min at tt | no (make seq) |
 | whole_c | C 53.4 us and T 110.9 us a corner | over an hour a corner | no (make whole_c) |
 | offset | one column, untrimmed and trimmed runs | the untrimmed run over 30 CPU-min at tt; 49 runs | no (make offset) |

@@ -290,6 +290,37 @@ said otherwise, schematic.
   stopped with Sparse and 50 ns. gcn itself stays between 0.66 and 1.47 V there. cds runs with
   Sparse and a 5 ns maximum step: 45.9 CPU-s per simulated us, 348 CPU-s a busy slot. Open.
 
+## The threshold path in the pair's own drive
+
+Runs of benches/pairseq.py (signoff sim, schematic): both columns' VGA and comparator with the
+bias block, thref and the pair's ls_up, driven by the readout's C-mode or test sequence recorded
+from rtl/readout.sv in Icarus.
+
+- **The trim reach fell short in the readout's sequence** (trim_pair on 50 kOhm sources, ff_cold:
+  -21.86 / +23.51 mV against 24, level-0 threshold 46.1 mV). Cause: at the edge that ends L_ref,
+  cb opened on the clock edge on which ca and thp closed. Through the level shifters the two
+  edges overlap, so side B's bank was still connected when side A's plate and the threshold and
+  trim plates stepped and kicked the summing nodes; part of that charge went into side B's
+  reference sample. The trim bench's PWL controls open one switch 2 ns before the next closes,
+  which hid it. Fix: rtl/readout.sv closes ca, cb and thp on the falling clock edge half a tick
+  into their phase; they still open on the rising edge. Then -24.48 / +24.34 mV at ff_cold,
+  level-0 threshold 39.8 mV (before the input caps below).
+- **The VGA gain depended on what drives vmax and vmin.** Without the caps below, with the
+  readout's sequence through ls_up at tt, the gain error at gain 1 / 2 / 4 / 8 read +3.0 / +1.8 /
+  +0.8 / +0.6 % on a 50 kOhm source with no capacitance (a gain plan of the trim_pair deck, run
+  by hand) and +3.8 / +2.2 / +1.3 / +2.0 % on the columns' own ext (gain_col); before the readout
+  change ext gave +2.4 / +1.6 / +0.7 / +1.3 %. Cause: the sampling switches open on a node with
+  only a few fF, so their channel charge splits by whatever drives it, and ext releases its
+  outputs on the same clock edge (vmax falls about 170 mV within 5 ns of the ca pin's edge).
+  Fix: 4 cmim units to vss on each VGA input (cells/vga.sp). Then -0.5 / -0.3 / -0.2 / -0.0 % on
+  the 50 kOhm source and -0.1 / +0.0 / -0.2 / -0.1 % on ext at tt; 8 units gave -0.6 / -0.3 /
+  -0.3 / -1.0 % on ext. Neither a PMOS-free switch nor outer gates a few inverter delays after the
+  plate gates changed the figure on the 50 kOhm source.
+- **A bench source that steps on the sampling edge.** The first cut of trim_pair stepped its
+  50 kOhm sources to the reference level at the reset phase's first tick, the edge on which cb
+  opens; behind ls_up's 1.5 ns the bank sampled part of the step (gain error -17 % at gain 1, a
+  threshold 20 mV high). The sources now step in the reset's second tick.
+
 ## Layout
 
 - **LU.a in column 1's n-wells** (kit DRC, first draw of the group). Column 1's part of a PMOS

@@ -69,7 +69,8 @@ phase is off (the VGA samples them only in their own phase).
 
 `vga`: bottom-plate SC CDS around `ota`; one cmim unit (~25 fF); Cf = 1 unit, Cs = 1, 2, 4, 8 units
 by g<1:0> (00 -> 1, 01 -> 2, 10 -> 4, 11 -> 8); side A (Cs_A) samples vmax (ca), side B samples
-vmin (cb). In I mode side B works alone (vmin_sig and vmin_ref through cb) and side A is idle. az: OTA auto-zero and Cf reset. thp: threshold cap (1 unit) steps
+vmin (cb). vmax and vmin each carry 4 units to vss inside the cell (the sampling switches open on
+that node whatever drives it). In I mode side B works alone (vmin_sig and vmin_ref through cb) and side A is idle. az: OTA auto-zero and Cf reset. thp: threshold cap (1 unit) steps
 vtlo -> vthr and trim cap (1 unit) steps vmid -> vtrim during the transfer. Output after the
 transfer: outp - outn = alpha * ((vmax_ref - vmin_ref) - (vmax_sig - vmin_sig))... with the sign
 chosen so that a contrast above threshold drives outp - outn positive and the comparator fires.
@@ -125,7 +126,9 @@ select (selp, tselp) only in the L phases. az is held one tick past L_sig (into 
 opens while the summing nodes are still held and its charge cancels between the signal and
 reference reads; thp stays high through the strobe. ca (cb in I mode) opens on the strobe tick's
 rising edge and clk_cmp is high for the tick's second half only (rising on the clock's falling
-edge), so the comparator decides on a held VGA output. In I mode both reads are L phases: side B
+edge), so the comparator decides on a held VGA output. ca, cb and thp close on the clock's falling
+edge half a tick into their phase and open on a rising edge: a bank that opens on an edge is off
+before the next bank or the threshold and trim plates close and kick the summing nodes. In I mode both reads are L phases: side B
 samples vmin_sig and vmin_ref through cb and side A is idle, so the read kicks of the PMOS inputs
 are common to both reads. pe0/pe1 (ext line-pair enables) are high from sel to strobe for the pair
 of each selected row (pair 0 in test mode). rst_ab is high in T, C and test (RST of the deselected
